@@ -1,0 +1,25 @@
+* ravagc pin conditions shared by the channel benches
+* Input sources connect to sigp and sign, TEST and VFORCE drives to test_src and vforce_src.
+.include circuits/channel.spice
+
+* supply and bias
+vdd vdd 0 {vdd}
+vbench bsup 0 {vdd}
+ibias bsup ibias 10u
+
+* amplitude reference
+vvref vref_src 0 0.8
+rvref vref_src vref 1k
+
+* signal source impedance
+rinp sigp inp 100 noisy=0
+rinn sign inn 100 noisy=0
+
+* test pins
+rtest test_src test 1k
+rforce vforce_src vforce 1k
+
+* loads
+cloadp outp 0 2p
+cloadn outn 0 2p
+catest atest 0 10p

@@ -1,0 +1,25 @@
+ravagc startup: output 40 us after a 10 us supply ramp from all nodes at 0 V
+.include benches/fixture.spice
+
+.param vin_pp=80m
+vsp sigp 0 dc 0.75 sin(0.75 {vin_pp/4} 1meg)
+vsn sign 0 dc 0.75 sin(0.75 {-vin_pp/4} 1meg)
+vtest test_src 0 0
+vforce vforce_src 0 0
+xdut inp inn outp outn vref ibias test vforce atest vdd_ramp 0 channel
+
+* supply ramp; the bias current and VREF come up with it
+vramp vdd_ramp 0 pwl(0 0 10u {vdd})
+.ic v(vdd_ramp)=0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 5n 50u 0 5n uic
+let vout = v(outp) - v(outn)
+wrdata out.txt vout
+.endc
+.end

@@ -1,0 +1,23 @@
+ravagc supply: mean VDD current in normal mode at 80 mVpp
+.include benches/fixture.spice
+
+.param vin_pp=80m
+vsp sigp 0 dc 0.75 sin(0.75 {vin_pp/4} 1meg)
+vsn sign 0 dc 0.75 sin(0.75 {-vin_pp/4} 1meg)
+vtest test_src 0 0
+vforce vforce_src 0 0
+
+xdut inp inn outp outn vref ibias test vforce atest vdd 0 channel
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) i(vdd)
+tran 5n 30u 0 5n
+let vout = v(outp) - v(outn)
+let idd = -i(vdd)
+wrdata out.txt vout idd
+.endc
+.end

@@ -1,0 +1,43 @@
+ravagc test_exit: leaving test mode with VFORCE mid-range
+.include benches/fixture.spice
+.csparam vsup={vdd}
+
+* The input amplitude is set in the control block so that the forced gain gives 200 mVpp,
+* the point where the loop takes over when TEST falls.
+vsp sigp 0 dc 0.75 ac 0.5 sin(0.75 10m 1meg)
+vsn sign 0 dc 0.75 ac -0.5 sin(0.75 -10m 1meg)
+
+* test mode until 20 us, then TEST falls in 2 ns
+vtest test_src 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
+vforce vforce_src 0 {0.55*vdd}
+
+xdut inp inn outp outn vref ibias test vforce atest vdd 0 channel
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* gain and its slope at the forced point
+let forced = 0.55 * vsup
+let nudged = forced + 0.01
+ac lin 1 1meg 1meg
+let gain = mag(v(outp) - v(outn))
+alter vforce dc = $&nudged
+ac lin 1 1meg 1meg
+let slope = (db(mag(v(outp) - v(outn))) - db(ac1.gain)) / 0.01
+alter vforce dc = $&forced
+
+let amplitude = 0.2 / ac1.gain / 4
+let negative = -amplitude
+alter @vsp[sin] = [ 0.75 $&amplitude 1meg ]
+alter @vsn[sin] = [ 0.75 $&negative 1meg ]
+save v(xdut.xcore.vc)
+tran 5n 22u 0 5n
+meas tran vc_before avg v(xdut.xcore.vc) from=19u to=20u
+meas tran vc_after avg v(xdut.xcore.vc) from=20.2u to=20.7u
+let vc_step_mv = (vc_after - vc_before) * 1e3
+let step_db = ac2.slope * (vc_after - vc_before)
+echo "vc_step_mv = $&vc_step_mv"
+echo "step_db = $&step_db"
+.endc
+.end

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading the requirements and the plan and
+working concrete cases through them by hand. Nothing was simulated in the review. A second reading
+of the plan later added the cases numbered R1 to R4. Each finding is listed with its failing case,
+its severity, the fix and the test or run that covers it now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A five-transistor gm cell lacks the DC gain and output range the loop filter needs
+     - The integrator settles where the input error is (VC - V0)/A0. With A0 of 20 to 50 and VC moving
+       0.5 V over the span, the setpoint moves 10 to 25 mV of its 50 mV, about 2 dB high at ff_hot
+       and 320 mVpp. With its inputs at 0.80 V the cell cannot pull VC down to 0.35 V.
+     - blocking
+     - Symmetrical current-mirror OTA with long-L output mirrors, at least 50 dB over the VC range and
+       an output range of 0.1 V to VDD - 0.1 V
+     - Rows regulation_low and regulation_high at every corner; the loop filter's DC gain over the
+       VC range is printed by its block testbench (lf_gain)
+   * - 2
+     - The hold capacitor keeps the clipped peak after a 20 dB step up
+     - At tt, 20 to 200 mVpp: vga 2 clips near VCM + 0.3 V, VENV follows, and a 20 mV/us bleed alone
+       needs more than 12 us to come back to VREF while the loop drives VC to its floor.
+     - blocking
+     - Fast-discharge pair on the hold node, about 1 uA, active only while VENV is more than 20 mV
+       above VREF
+     - Row settling_up at every corner
+   * - 3
+     - An OTA-C follower is a slow lag whose error follows nUT
+     - Near the setpoint the follower acts as a 40 to 70 kHz lag with a gain of 0.5, so the AGC loop
+       has 32 to 38 deg of margin, and its error moves about 10 mV from -40 to 105 C.
+     - blocking
+     - Gain stage of at least 30 dB ahead of the one-way mirror; the follower's own stability is a row
+     - Rows agc_pm, detector_pm and the regulation rows at ss_cold, ss_hot and ff_hot
+   * - 4
+     - Two triode shunts leave the slope d(ln G)/dVC spread over more than 4x
+     - Two square-law segments cannot hold the spread under about 4.5x over the span, so the loop
+       crossover runs from 70 kHz (settling past 10 us) to 300 to 650 kHz (margin under 45 deg).
+     - serious
+     - Four shunts of graded length per cell, conductance factors about 2x apart
+     - gain_range.slope_ratio, and agc_pm measured at the fastest point that the gain sweep finds
+   * - 5
+     - Settling does not close at the slowest point of the loop
+     - At a 70 kHz crossover with 15 mV/us release, 200 to 20 mVpp needs 2.8 us of release and
+       7.4 us of loop settling, 10.2 us in all.
+     - serious
+     - Boost branch in the gm cell, about 3 uA, conducting only while the error exceeds 15 mV
+     - Rows settling_up and settling_down at every corner
+   * - 6
+     - Untrimmed offsets add straight to the 50 mV setpoint
+     - The detector pair, the gm pair and the vga 2 CMFB pair each add their offset; at 4 um2 they
+       total 4.8 mV sigma, 0.8 dB. The only mismatch row runs open loop in test mode.
+     - serious
+     - Those pairs at 40 um2 or more each; closed-loop settled amplitude over the 30 fixed seeds
+     - ``make mismatch-regulation``, recorded in doc/records; row offset
+   * - 7
+     - The clockless test decode has no timed path, so the flow slack rows cannot be printed
+     - OpenSTA finds no path from TEST, and both slack rows fail on every run.
+     - serious
+     - The flow's SDC times TEST to the controls against a 100 ns virtual clock with input and
+       output delays and a 5% derate
+     - Not covered yet: the logic and its flow are not built, and their rows are pending
+   * - 8
+     - A transmission gate between the loop filter and VC has a dead band at ss_cold
+     - At 1.08 V and -40 C the two thresholds with body effect sum to about 1.28 V, so the gate is
+       in subthreshold for VC from 0.43 to 0.64 V, where 160 to 320 mVpp settle.
+     - minor
+     - No switch between the loop filter and VC; the OTA is turned off at rail-referenced gates in
+       test mode and S2 is minimum size
+     - Row agc_pm at ss_cold; testbench test_exit reports the VC and gain step when TEST falls with
+       VFORCE at 0.55 VDD
+   * - 9
+     - One Tian probe cannot measure the servo's differential loop
+     - A probe in one output line injects half differential and half common mode, so with the CMFB
+       closed it measures neither loop.
+     - minor
+     - Probes in both output lines, driven in antiphase
+     - Row servo_pm (stability testbench, both lines probed)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The detector's phase margin measured at the bleed current hides the charging case
+     - In an AC run VENV rises until the mirror carries only the bleed, about 29 nA. After a step up
+       the mirror carries some 1.4 uA and its gm, with the loop gain, rises almost in proportion.
+     - serious
+     - The stability testbench draws DC current from VENV in steps from 0 to 1.5 uA and reports the
+       lowest margin
+     - Row detector_pm
+   * - R2
+     - The regulation budget leaves one sigma for untrimmed offsets, and no gated run includes them
+     - A corner at its 0.75 dB allowance plus a one-sigma setpoint offset of 0.26 dB is outside 1 dB.
+     - serious
+     - See the status in doc/failures.rst
+     - ``make mismatch-regulation``
+   * - R3
+     - The VGA offset changes with gain and the servo is too slow to remove it within the settling
+       time
+     - A 4% tail mismatch gives about 8 mV of change at the input when the gain moves by 10 dB,
+       about 90 mV at the output, of which the servo removes little within 10 us.
+     - serious
+     - Tails of large area in the vga cell
+     - See the status in doc/failures.rst
+   * - R4
+     - No testbench reads ATEST, so a dead detector test output passes
+     - A wrong control net on S3 changes nothing in normal mode, and the test-mode benches read only
+       OUTP and OUTN.
+     - serious
+     - Testbench atest: test mode at two output amplitudes, ATEST against VENV and against the peak
+     - Project rows atest_track and atest_peak at every corner

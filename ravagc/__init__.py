@@ -1,0 +1,1 @@
+"""ravagc measurement and post-processing package."""
