@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: main test pytest signoff pending plots mismatch-regulation clean
+.PHONY: main test pytest signoff pending blocks mismatch-regulation clean
 
 main: $(VENV)/ready
 	$(SIM) function --corner tt
@@ -31,6 +31,14 @@ signoff: $(VENV)/ready
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Block testbenches at tt, one after another
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+blocks: $(VENV)/ready
+	@for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner tt || exit 1; \
+	done
 
 # Closed-loop settled amplitude at 80 mVpp over the 30 fixed mismatch seeds at tt.
 # Failures are recorded too; the file is committed with this target as its generator.

@@ -2,11 +2,11 @@
 
 .subckt servo_net INP INN OUTP OUTN AIP AIN AOP AON GP GN VSS
 
-* integrator, R_int C_int = 3.0 us
+* integrator, R_int C_int = 3.5 us
 * The bottom plates (MINUS) of C_int go to the op-amp outputs to keep their
 * substrate capacitance off the summing nodes.
-XRINTP OUTP AIN VSS rppd w=0.5u l=146.4u b=7 $ 600 kohm, keeps the corner under 150 kHz at the ff_cold maximum gain of 29 dB
-XRINTN OUTN AIP VSS rppd w=0.5u l=146.4u b=7 $ 600 kohm, keeps the corner under 150 kHz at the ff_cold maximum gain of 29 dB
+XRINTP OUTP AIN VSS rppd w=0.5u l=170.8u b=7 $ 700 kohm, keeps the corner under 150 kHz at the ff_cold maximum gain of 31 dB
+XRINTN OUTN AIP VSS rppd w=0.5u l=170.8u b=7 $ 700 kohm, keeps the corner under 150 kHz at the ff_cold maximum gain of 31 dB
 XCINTP AIN AOP cap_cmim w=57.7u l=57.7u $ 5 pF, an order above the op-amp input capacitance
 XCINTN AIP AON cap_cmim w=57.7u l=57.7u $ 5 pF, an order above the op-amp input capacitance
 

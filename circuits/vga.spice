@@ -26,7 +26,8 @@ XMS1 S1 VC S2 VSS sg13_lv_nmos w=12u l=8u ng=2
 XMS2 S1 VC S2 VSS sg13_lv_nmos w=2u l=1u
 XMS3 S1 VC S2 VSS sg13_lv_nmos w=1u l=0.35u
 * last and largest, it sets the top of the span and the maximum gain
-XMS4 S1 VC S2 VSS sg13_lv_nmos w=3u l=0.13u
+* 6 um brings 20 dB of channel gain below VC = 0.95 V at ss_hot, where the loop filter keeps its gain
+XMS4 S1 VC S2 VSS sg13_lv_nmos w=6u l=0.13u
 
 * current-source loads
 * 160 uA at gm/Id near 10, still saturated with 0.33 V at ss
@@ -39,27 +40,57 @@ XRL1 OUTP CT VSS rsil w=1u l=610u
 XRL2 OUTN CT VSS rsil w=1u l=610u
 
 * common-mode feedback amplifier
-* A symmetrical OTA, because PG must reach down to 0.48 V at ss_cold.
-* tail of about 2 uA
-XMC0 CS IB VSS VSS sg13_lv_nmos w=2.5u l=4u
-* 40 um2 each for offset
-XMC1 CA CT CS VSS sg13_lv_nmos w=8u l=5u
-XMC2 CB VCM CS VSS sg13_lv_nmos w=8u l=5u
-* half-ratio mirrors halve the transconductance; small, so their poles stay above the crossover
-XMC3 CA CA VDD VDD sg13_lv_pmos w=4u l=2u
-XMC4 CMO CA VDD VDD sg13_lv_pmos w=2u l=2u
-XMC5 CB CB VDD VDD sg13_lv_pmos w=4u l=2u
-XMC6 CN CB VDD VDD sg13_lv_pmos w=2u l=2u
-* The sink is a self-cascode. CMO moves by 0.4 V between corners, and a plain long NMOS
-* mirror changes its current by several percent over that, which is mV of CM error.
-XMC7 CN CN CM VSS sg13_lv_nmos w=4u l=1u
-XMC7B CM CN VSS VSS sg13_lv_nmos w=1u l=8u
-XMC8 CMO CN CK VSS sg13_lv_nmos w=4u l=1u
-XMC8B CK CN VSS VSS sg13_lv_nmos w=1u l=8u
+* Folded, because PG sits at 0.48 V at ss_cold, below the pair's drains. Every current
+* comes from IB through 1.2 um fingers, so the fold current tracks the tail.
 
-* Miller capacitors from PG to each output split the CM poles.
-* PG is quiet for differential signals, so each adds 0.25 pF to the differential load.
-XCC1 PG OUTP cap_cmim w=13u l=13u
-XCC2 PG OUTN cap_cmim w=13u l=13u
+* tail, about 1.7 uA
+XMC0 CS IB VSS VSS sg13_lv_nmos w=2.4u l=4u ng=2
+
+* input pair, 160 um2 each for offset, weak inversion for gm
+XMC1 FA CT CS VSS sg13_lv_nmos w=20u l=8u ng=2
+XMC2 FB VCM CS VSS sg13_lv_nmos w=20u l=8u ng=2
+
+* fold sources, 1.5 x the pair current at low gm/Id, 600 um2 each
+XMC3A FA PB SA VDD sg13_lv_pmos w=30u l=10u ng=3
+XMC3B SA PB VDD VDD sg13_lv_pmos w=30u l=10u ng=3
+XMC4A FB PB SB VDD sg13_lv_pmos w=30u l=10u ng=3
+XMC4B SB PB VDD VDD sg13_lv_pmos w=30u l=10u ng=3
+
+* fold cascodes
+* Wide and short, so their Vsg stays below the sources' threshold and the sources stay
+* saturated on a shared gate.
+XMC5 DA PB FA VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMC6 CMO PB FB VDD sg13_lv_pmos w=40u l=0.5u ng=4
+
+* source bias
+XMC11A PB PB SR VDD sg13_lv_pmos w=20u l=10u ng=2
+XMC11B SR PB VDD VDD sg13_lv_pmos w=20u l=10u ng=2
+XMC12 PB IB VSS VSS sg13_lv_nmos w=1.2u l=4u
+
+* output mirror, self-cascoded so that DA and CMO may differ by 0.5 V
+* The 40 um long bottoms give matching and put the mirror pole well below the loop crossover.
+* Gate leakage out of DA has no partner on the output side, so keep the gate area on DA
+* small: a 100 um2 MOS capacitor there moves the common mode by 0.1 mV at ff_hot.
+XMC7 DA DA MA VSS sg13_lv_nmos w=20u l=2u ng=2
+XMC9A MA DA NA1 VSS sg13_lv_nmos w=2u l=10u
+XMC9B NA1 DA NA2 VSS sg13_lv_nmos w=2u l=10u
+XMC9C NA2 DA NA3 VSS sg13_lv_nmos w=2u l=10u
+XMC9D NA3 DA VSS VSS sg13_lv_nmos w=2u l=10u
+XMC8 CMO DA MB VSS sg13_lv_nmos w=20u l=2u ng=2
+XMC10A MB DA NB1 VSS sg13_lv_nmos w=2u l=10u
+XMC10B NB1 DA NB2 VSS sg13_lv_nmos w=2u l=10u
+XMC10C NB2 DA NB3 VSS sg13_lv_nmos w=2u l=10u
+XMC10D NB3 DA VSS VSS sg13_lv_nmos w=2u l=10u
+
+* feed-forward around the mirror
+* Above a few hundred kHz the tail follows CT through this capacitor, and the whole signal
+* current then reaches CMO through FB instead of half of it waiting for the mirror.
+XCF CT CS cap_cmim w=20u l=20u
+
+* Miller capacitors from PG to the centre tap
+* CT carries no differential signal, so unlike a capacitor to each output they leave the
+* differential load alone.
+XCC1 PG CT cap_cmim w=13u l=13u
+XCC2 PG CT cap_cmim w=13u l=13u
 
 .ends vga

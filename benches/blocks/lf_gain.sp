@@ -38,6 +38,14 @@ if gm_lag = 1e30
   quit 1
 end
 let gm_lag_200k_deg = -gm_lag
+let gm_mag = abs(iac)/abs(iac[0])
+let gm_200k = 1e30
+meas ac gm_200k find gm_mag at=200k
+if gm_200k = 1e30
+  echo "magnitude measure failed"
+  quit 1
+end
+let gm_200k_rel = gm_200k
 
 * output current against VC, at three input errors and two VC offsets
 alter venv dc=0.2m
@@ -60,6 +68,18 @@ let vcaxis = dc3.v(vc)
 print vcaxis gain gm go
 let dc_gain_db = vecmin(gain)
 
+* lowest gain where the loop settles, VC from 0.5 to 0.9 V
+let dc_gain_settled_db = 1e30
+let k = 0
+while k < length(gain)
+  if vcaxis[k] > 0.499 & vcaxis[k] < 0.901
+    if gain[k] < dc_gain_settled_db
+      let dc_gain_settled_db = gain[k]
+    end
+  end
+  let k = k + 1
+end
+
 * highest VC up to which the gain stays at 50 dB or more from the bottom of the range
 let vc_top_50db_v = 0
 let inside = 1
@@ -80,11 +100,14 @@ let gm_us = gm[6]*1e6
 let offset_mv = dc3.i(vvc)[6]/gm[6]*1e3
 let idd_ua = tran1.idd_ua
 let gm_lag_200k_deg = ac1.gm_lag_200k_deg
+let gm_200k_rel = ac1.gm_200k_rel
 
 echo "dc_gain_db = $&dc_gain_db"
+echo "dc_gain_settled_db = $&dc_gain_settled_db"
 echo "vc_top_50db_v = $&vc_top_50db_v"
 echo "gm_us = $&gm_us"
 echo "gm_lag_200k_deg = $&gm_lag_200k_deg"
+echo "gm_200k_rel = $&gm_200k_rel"
 echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
 .endc
