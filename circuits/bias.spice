@@ -15,9 +15,11 @@ xmp3 IB_DET pd VDD VDD sg13_lv_pmos w=16u l=2u ng=2     ; 10 uA
 xmp4 IB_SERVO pd VDD VDD sg13_lv_pmos w=16u l=2u ng=2   ; 10 uA
 xmp5 IB_LF pd VDD VDD sg13_lv_pmos w=3.2u l=2u          ; 2 uA, one fifth of the unit
 
-* VCM = 15/16 of VREF
-* Unit rppd segments keep the ratio, which sets the regulation setpoint VREF - VCM.
-xrt VREF VCM VSS rppd w=1u l=96u        ; top unit, about 25 kohm
+* VCM = 0.943 VREF
+* Unit rppd segments keep the ratio, which sets the regulation setpoint VREF - VCM. The
+* shortened top unit takes the detector's error (about 5 mV) off the setpoint, so that tt
+* regulates at 200 mVpp.
+xrt VREF VCM VSS rppd w=1u l=87.8u      ; top, 0.915 of a unit
 xrb1 VCM vb1 VSS rppd w=1u l=96u        ; bottom, 15 units
 xrb2 vb1 vb2 VSS rppd w=1u l=96u
 xrb3 vb2 vb3 VSS rppd w=1u l=96u

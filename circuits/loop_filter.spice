@@ -72,7 +72,7 @@ xup_diode up up VDD VDD sg13_lv_pmos w=0.5u l=4u       ; takes the up excess, lo
 xup_out VC up VDD VDD sg13_lv_pmos w=5.2u l=4u ng=10   ; 10.4 times the diode
 
 * loop capacitor
-xcloop VC VSS cap_cmim w=58u l=58u                      ; 5 pF
+xcloop VC VSS cap_cmim w=65u l=65u                      ; 6.3 pF, AGC crossover near 135 kHz at tt
 
 * test mode
 * The tail is off and two keepers draw the pair's current from the diodes instead. Their sources

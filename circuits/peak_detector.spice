@@ -4,47 +4,76 @@
 
 * bias, 1 uA per unit
 xib IB IB VSS VSS sg13_lv_nmos w=2u l=2u m=10           ; takes the 10 uA bias
-xtail_p tail_p IB VSS VSS sg13_lv_nmos w=2u l=2u m=16   ; 16 uA per half
-xtail_n tail_n IB VSS VSS sg13_lv_nmos w=2u l=2u m=16   ; same as tail_p
+xtail_p tail_p IB VSS VSS sg13_lv_nmos w=2u l=2u m=15   ; 15 uA per half
+xtail_n tail_n IB VSS VSS sg13_lv_nmos w=2u l=2u m=15   ; same as tail_p
 
-* gain stages, one per channel output, each against VENV
+* INP half
 * Each output has its own pair, so the low output near a peak adds no current to the
-* balance. Sharing one side let that current move the error by 20 mV over corners.
-* The inputs are self-cascoded (wide top, narrow bottom on one gate) for gain, because a
-* plain NMOS gives under 30 dB here and a real cascode does not fit at 1.08 V.
-xinp_top drive_p INP inp_mid VSS sg13_lv_nmos w=24u l=1u ng=12  ; 40 um2 with the bottom, about 1 mV sigma
-xinp_bottom inp_mid INP tail_p VSS sg13_lv_nmos w=16u l=1u ng=8 ; weaker half of the self-cascode
-xfbp_top mirror_p VENV fbp_mid VSS sg13_lv_nmos w=24u l=1u ng=12        ; matches the input
+* balance. The inputs are self-cascoded (wide top, narrow bottom on one gate) for gain.
+xinp_top drive_p INP inp_mid VSS sg13_lv_nmos w=22u l=1u ng=11  ; input capacitance limits the area
+xinp_bottom inp_mid INP tail_p VSS sg13_lv_nmos w=16u l=1u ng=8 ; sets most of the matching
+xfbp_top feedback_p VENV fbp_mid VSS sg13_lv_nmos w=22u l=1u ng=11      ; matches the input
 xfbp_bottom fbp_mid VENV tail_p VSS sg13_lv_nmos w=16u l=1u ng=8        ; matches the input
-xloadp_in mirror_p mirror_p VDD VDD sg13_lv_pmos w=24u l=1u ng=4        ; 6 um fingers keep Vsg low at ss_cold
-xloadp_out drive_p mirror_p VDD VDD sg13_lv_pmos w=24u l=1u ng=4        ; matches the diode
+xloadp_in feedback_p mirror_p VDD VDD sg13_lv_pmos w=24u l=1u ng=4      ; short for the mirror pole
+xloadp_out drive_p mirror_p VDD VDD sg13_lv_pmos w=24u l=1u ng=4        ; matches xloadp_in
 
-xinn_top drive_n INN inn_mid VSS sg13_lv_nmos w=24u l=1u ng=12  ; same as the INP half
+* The mirror gate sits one shift below feedback_p, so the feedback drain and the load
+* rest where the charge diode holds drive_p near a peak. Both pair drains and both load
+* drains then see the same voltage, which keeps the balance from moving with temperature.
+* The sink on drive_p returns the shift current that xloadp_out copies.
+xshift_p feedback_p mirror_p VSS rppd w=0.5u l=310u      ; 160 kohm, 85 mV at 0.53 uA
+xbypass_p feedback_p mirror_p cap_cmim w=16u l=16u      ; 0.38 pF, keeps the mirror pole for phase margin
+xshift_sink_p1 mirror_p IB shift_sink_p VSS sg13_lv_nmos w=2u l=2u      ; two units in series, 0.5 uA
+xshift_sink_p2 shift_sink_p IB VSS VSS sg13_lv_nmos w=2u l=2u
+xshift_copy_p1 drive_p IB shift_copy_p VSS sg13_lv_nmos w=2u l=2u       ; matches the sink
+xshift_copy_p2 shift_copy_p IB VSS VSS sg13_lv_nmos w=2u l=2u
+
+* one-way charge mirror
+xchargep_in drive_p drive_p VDD VDD sg13_lv_pmos w=2.8u l=1u ng=2      ; strong enough for a step up, small for the drive pole
+xchargep_out CHG drive_p VDD VDD sg13_lv_pmos w=1.4u l=1u      ; half of the diode, sources into the hold node only
+
+* INN half
+xinn_top drive_n INN inn_mid VSS sg13_lv_nmos w=22u l=1u ng=11  ; same as the INP half
 xinn_bottom inn_mid INN tail_n VSS sg13_lv_nmos w=16u l=1u ng=8
-xfbn_top mirror_n VENV fbn_mid VSS sg13_lv_nmos w=24u l=1u ng=12
+xfbn_top feedback_n VENV fbn_mid VSS sg13_lv_nmos w=22u l=1u ng=11
 xfbn_bottom fbn_mid VENV tail_n VSS sg13_lv_nmos w=16u l=1u ng=8
-xloadn_in mirror_n mirror_n VDD VDD sg13_lv_pmos w=24u l=1u ng=4
+xloadn_in feedback_n mirror_n VDD VDD sg13_lv_pmos w=24u l=1u ng=4
 xloadn_out drive_n mirror_n VDD VDD sg13_lv_pmos w=24u l=1u ng=4
-
-* one-way charge mirrors
-* The 1 um fingers give the diodes a high threshold, so drive stays far enough below VDD
-* for the load at ff_hot.
-xchargep_in drive_p drive_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4 ; twice the output, for phase margin
-xchargep_out CHG drive_p VDD VDD sg13_lv_pmos w=2u l=1u ng=2    ; sources into the hold node only
-xchargen_in drive_n drive_n VDD VDD sg13_lv_pmos w=4u l=1u ng=4 ; same as the INP half
-xchargen_out CHG drive_n VDD VDD sg13_lv_pmos w=2u l=1u ng=2
+xshift_n feedback_n mirror_n VSS rppd w=0.5u l=310u
+xbypass_n feedback_n mirror_n cap_cmim w=16u l=16u
+xshift_sink_n1 mirror_n IB shift_sink_n VSS sg13_lv_nmos w=2u l=2u
+xshift_sink_n2 shift_sink_n IB VSS VSS sg13_lv_nmos w=2u l=2u
+xshift_copy_n1 drive_n IB shift_copy_n VSS sg13_lv_nmos w=2u l=2u
+xshift_copy_n2 shift_copy_n IB VSS VSS sg13_lv_nmos w=2u l=2u
+xchargen_in drive_n drive_n VDD VDD sg13_lv_pmos w=2.8u l=1u ng=2
+xchargen_out CHG drive_n VDD VDD sg13_lv_pmos w=1.4u l=1u
 
 * hold capacitor
-xhold VENV VSS cap_cmim w=33u l=33u                     ; 1.6 pF, the gates on VENV add 0.3 pF
+* The loop filter's input gates add about 0.5 pF here, so resize this with them.
+xhold VENV VSS cap_cmim w=28u l=28u                     ; 1.2 pF, 1.9 pF on VENV in all
 
-* bleed, IB / 10 / 6 / 6
-xref_sink pref IB VSS VSS sg13_lv_nmos w=2u l=2u        ; 1 uA
+* bleed, IB / 10 / 6 / 4.4
+* Cascodes on VREF hold the mirror drains near the diode voltages, so the bleed does not
+* follow VDD or VENV.
+xref_1 ref_top IB ref_mid1 VSS sg13_lv_nmos w=2u l=2u   ; two by two units, 1 uA
+xref_2 ref_mid1 IB VSS VSS sg13_lv_nmos w=2u l=2u
+xref_3 ref_top IB ref_mid2 VSS sg13_lv_nmos w=2u l=2u
+xref_4 ref_mid2 IB VSS VSS sg13_lv_nmos w=2u l=2u
+xref_cas pref VREF ref_top VSS sg13_lv_nmos w=2u l=1u
 xref_pin pref pref VDD VDD sg13_lv_pmos w=2u l=2u m=6   ; divides by 6
-xref_pout nref pref VDD VDD sg13_lv_pmos w=2u l=2u      ; 167 nA
-xref_nin nref nref nref_mid VSS sg13_lv_nmos w=4u l=2u m=6      ; divides by 6 again
-xref_nin_low nref_mid nref VSS VSS sg13_lv_nmos w=1u l=2u m=6
-xbleed VENV nref bleed_mid VSS sg13_lv_nmos w=4u l=2u   ; self-cascoded against the 0.6 V it sees above the diode
-xbleed_low bleed_mid nref VSS VSS sg13_lv_nmos w=1u l=2u        ; 39 nA, 20 mV/us on 1.9 pF
+xref_p1 pout_a pref VDD VDD sg13_lv_pmos w=2u l=2u      ; two by two units, 167 nA
+xref_p2 nref pref pout_a VDD sg13_lv_pmos w=2u l=2u
+xref_p3 pout_b pref VDD VDD sg13_lv_pmos w=2u l=2u
+xref_p4 nref pref pout_b VDD sg13_lv_pmos w=2u l=2u
+xref_nin nref nref VSS VSS sg13_lv_nmos w=1u l=16u m=2  ; long, so the diode stays saturated at ff_hot
+xbleed_1 bleed_top nref bleed_mid VSS sg13_lv_nmos w=1u l=18.8u        ; two in series, 39 nA, 20 mV/us
+xbleed_2 bleed_mid nref VSS VSS sg13_lv_nmos w=1u l=18.8u
+xbleed_cas VENV VREF bleed_top VSS sg13_lv_nmos w=1u l=1u
+
+* Leakage of the charge mirrors at hot, fast corners lifts the hold node between peaks.
+* This off PMOS leaks into the bleed reference with the same physics, so the bleed grows
+* with it. It carries no current elsewhere.
+xleak_replica nref VDD VDD VDD sg13_lv_pmos w=60u l=1u ng=6     ; sized for ff_hot
 
 * fast discharge
 * The comparator's tails are 1 and 2 uA with 32 kohm between them, so its balance sits
@@ -58,8 +87,10 @@ xfast_diode fast_ref fast_ref VDD VDD sg13_lv_pmos w=4u l=1u ng=2       ; low Vs
 xfast_load fast_out fast_ref VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 xfast_sink fast_src IB VSS VSS sg13_lv_nmos w=2u l=2u   ; the 1 uA that is steered
 * Minimum length for the steering pair: its higher threshold keeps the idle side off
-* even though the common source follows VENV when the discharge is on.
-xfast_on VENV fast_out fast_src VSS sg13_lv_nmos w=1u l=0.13u           ; pulls on VENV when tripped
+* even though the common source follows VENV when the discharge is on. The pull is two
+* devices in series, which leak less into VENV at ss_hot than one.
+xfast_on VENV fast_out fast_on_mid VSS sg13_lv_nmos w=2u l=0.13u       ; pulls on VENV when tripped
+xfast_on2 fast_on_mid fast_out fast_src VSS sg13_lv_nmos w=2u l=0.13u
 xfast_off VDD fast_ref fast_src VSS sg13_lv_nmos w=1u l=0.13u m=16      ; much wider, so little reaches VENV when idle
 
 .ends peak_detector

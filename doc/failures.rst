@@ -22,6 +22,19 @@ VGA cell
   self-cascode sink (0.4 to 2.6 mV left).
 - 1/4 um PMOS mirrors put the CMFB input pair into triode at ss_hot. Changed to 4/2 um.
 - CMFB random offset was 2.8 mV sigma with 0.5/4 um NMOS mirrors; 1/8 um gives 2.0 mV.
+- In the closed channel the second cell's output common-mode error moves the setpoint one to one.
+  It was 0.4 to 2.5 mV systematic over corners and 2.0 mV sigma, the largest term of a 0.45 dB
+  sigma of the regulated amplitude. The symmetrical OTA's output mirrors worked with their drains
+  at PG on one side and at a diode voltage on the other. Replaced by a folded amplifier whose pair
+  drains sit above PG, with a long self-cascoded bottom mirror, 160 um2 pair devices and 600 um2 fold
+  sources: 0.04 mV systematic at worst and 0.40 mV sigma in the block testbench.
+- In that folded amplifier the slow mirror's pole sat just below the crossover (46 to 50 deg).
+  A capacitor from CT to the tail carries the signal past the slow side above a few hundred kHz.
+- Gate leakage from a MOS capacitor on the fold node shifted ff_hot by up to 0.5 mV. No MOS
+  capacitor and little gate area on that node.
+- At ss_hot the channel regulated 20 mVpp at -0.70 dB. VC settled at 0.99 V, where the loop filter
+  has only about 14 dB of gain at 1.08 V, so its input error was 3.5 mV. The last shunt went from
+  3 to 6 um, which reaches 20 dB of channel gain at a lower VC: -0.16 dB.
 
 Peak detector
 -------------
@@ -54,6 +67,19 @@ Loop filter
 - The input cascode of the sink mirror sat in triode at ff_hot and gave -2.9 mV of offset. Fixed with
   2/8 um bottoms and L = 4 um cascodes.
 - Gain was 48 dB at VC = 1.0 V and tt with 32/6 um PMOS outputs. Fixed with 80/4 um outputs.
+- The OTA's input offset moves the setpoint one to one: -1.4 mV systematic at ff_hot and 1.27 mV
+  sigma in the channel. The sink bottoms sat at the edge of saturation behind cascodes of different
+  drain-induced barrier lowering, and the env copy ran at a Vsd up to 0.5 V from the output's. Fixed
+  with a 240 um2 pair, a plain diode input and a replica-biased output cascode on 240 um2 bottoms,
+  and the copy's drain held near VC by a follower: within 0.3 mV over corners, 0.59 mV sigma.
+- The larger mirror gates put poles near 1 MHz. Zero resistors of about 2/gm in the diode
+  connections bring the lag at 200 kHz down to 1 to 10 deg.
+- With the larger devices, leaving test mode kicked VC by 40 to 80 mV while the large gates
+  recharged. Keepers hold every mirror node at its operating point in test mode, and the outputs
+  park at a rail behind rail-driven switches.
+- After the last shunt was widened, the AGC crossover at ff_cold rose above the highest tone of the
+  agc_loop testbench (290 kHz), so no margin could be read. C_loop went from 5 to 6.3 pF, and the
+  testbench uses four tones from 40 to 350 kHz: 64 deg at 283 kHz at ff_cold.
 
 Servo
 -----
@@ -63,7 +89,17 @@ Servo
 - The output common mode couples through C_int to the input common mode, and through the first
   stage's common-mode gain this is a positive loop of gain about 20. Broken at CMO/CMG, the CMFB
   loop then has a right-half-plane pole and its phase rises through +180 deg, so no phase margin can
-  be read there (the channel's stability testbench read 439 deg at tt).
+  be read there (the channel's stability testbench read 439 deg at tt). Probing both output lines
+  in phase instead measures nothing useful, because the CMFB senses the outputs inside the cell.
+  The op-amp was redesigned: the first-stage loads take their gates from a 1.2 Mohm resistive sense
+  of the first-stage outputs, so that stage's common-mode gain is far below 1, and the output CMFB
+  acts on the second-stage sinks through CMO/CMG. The loop at CMO/CMG now starts at 0 deg and only
+  falls: 117 to 119 deg of margin.
+- Sink mirrors at a 3:1 ratio with their drains 0.37 V apart put the output common mode 17 mV low.
+  A 7:1 CMFB ratio holds it within -5 to +8 mV.
+- With the channel's maximum gain at 29 dB instead of the planned 24.5 dB, R_int = 400 kohm put the
+  servo corner at 158 kHz at ff_cold. R_int went to 600 kohm, then to 700 kohm when the last shunt
+  was widened: 111 kHz at ff_cold.
 
 Bias
 ----
@@ -72,8 +108,25 @@ Bias
   NMOS worked at 0.68 V of Vds against 0.4 V on the diode. Fixed with a stacked cascode mirror:
   within 2% at tt, ss_cold and ff_hot.
 
+Channel
+-------
+
+- The regulated amplitude had a sigma of 0.45 dB over the 30 fixed mismatch seeds at tt (-0.85 to
+  +1.01 dB), against a plan that assumed 0.26 dB. Recording VENV - VREF, VCM, the output common mode,
+  the output offset and the detector error in each seed showed the vga 2 CMFB (2.0 mV sigma), the
+  loop filter (1.3 mV) and the detector (1.1 mV) as the terms. With the CMFB and loop filter fixes
+  above the sigma is 0.19 dB (-0.38 to +0.43 dB).
+
 Testbenches and measurements
 ----------------------------
+
+- The planted fault that crosses the servo's integrator resistors was not caught by the flatness
+  testbench, because the AC magnitude of a high-pass whose pole is mirrored into the right half
+  plane is the same. The offset testbench missed it too, because its transient starts at the
+  operating point, which is the unstable equilibrium, and nothing disturbs it. The dc_step
+  testbench steps a 5 mV DC offset at the input, which the faulty servo turns into 0.67 V.
+- Kit trap: MOS fingers wider than 10 um give wrong currents (w = 60 um, ng = 2 gave 2.9 uA for
+  about 22 uA). Every finger in the project is 10 um or less.
 
 - The first ATEST testbench compared ATEST with a 400 mVpp output peak and read 27 mV of error. Above
   VREF + 20 mV the fast-discharge pair pulls the hold node down by design, so the testbench now uses

@@ -14,7 +14,7 @@ from ravagc.loopgain import crossover_margin, envelope_loop_gain
 from ravagc.measure import REFERENCE_VPP, envelope
 from ravagc.waves import MeasureError, read_table
 
-TONES = (50e3, 120e3, 290e3)
+TONES = (40e3, 100e3, 200e3, 350e3)
 SETTLE = 30e-6
 RECORD = 100e-6
 
