@@ -21,7 +21,7 @@ xloadp_out drive_p mirror_p VDD VDD sg13_lv_pmos w=24u l=1u ng=4        ; matche
 * rest where the charge diode holds drive_p near a peak. Both pair drains and both load
 * drains then see the same voltage, which keeps the balance from moving with temperature.
 * The sink on drive_p returns the shift current that xloadp_out copies.
-xshift_p feedback_p mirror_p VSS rppd w=0.5u l=310u      ; 160 kohm, 85 mV at 0.53 uA
+xshift_p feedback_p mirror_p VSS rppd w=0.5u l=310u      ; 160 kohm, 85 mV at 0.54 uA
 xbypass_p feedback_p mirror_p cap_cmim w=16u l=16u      ; 0.38 pF, keeps the mirror pole for phase margin
 xshift_sink_p1 mirror_p IB shift_sink_p VSS sg13_lv_nmos w=2u l=2u      ; two units in series, 0.5 uA
 xshift_sink_p2 shift_sink_p IB VSS VSS sg13_lv_nmos w=2u l=2u

@@ -64,7 +64,8 @@ First review
        total 4.8 mV sigma, 0.8 dB. The only mismatch row runs open loop in test mode.
      - serious
      - Those pairs at 40 um2 or more each; closed-loop settled amplitude over the 30 fixed seeds
-     - ``make mismatch-regulation``, recorded in doc/records; row offset
+     - Project row regulation_mismatch (30 seeds at tt, gated) and ``make mismatch-regulation``,
+       recorded in doc/records; row offset
    * - 7
      - The clockless test decode has no timed path, so the flow slack rows cannot be printed
      - OpenSTA finds no path from TEST, and both slack rows fail on every run.
@@ -114,16 +115,18 @@ Second review
      - The regulation budget leaves one sigma for untrimmed offsets, and no gated run includes them
      - A corner at its 0.75 dB allowance plus a one-sigma setpoint offset of 0.26 dB is outside 1 dB.
      - serious
-     - See the status in doc/failures.rst
-     - ``make mismatch-regulation``
+     - The three largest terms found in the channel (vga 2 CMFB, loop filter offset and detector
+       error) were reduced, and the setpoint was recentred: corners within 0.15 dB and a sigma of
+       0.16 dB over the 30 seeds, so three sigma stays inside 1 dB at the worst corner
+     - Project row regulation_mismatch, 30 fixed seeds at tt, gated
    * - R3
      - The VGA offset changes with gain and the servo is too slow to remove it within the settling
        time
      - A 4% tail mismatch gives about 8 mV of change at the input when the gain moves by 10 dB,
        about 90 mV at the output, of which the servo removes little within 10 us.
      - serious
-     - Tails of large area in the vga cell
-     - See the status in doc/failures.rst
+     - Tails of 640 um2 each in the vga cell, about 1.5 mV sigma of change over the regulated span
+     - Project row settling_mismatch: both 20 dB steps down over the 30 fixed seeds at tt, gated
    * - R4
      - No testbench reads ATEST, so a dead detector test output passes
      - A wrong control net on S3 changes nothing in normal mode, and the test-mode benches read only

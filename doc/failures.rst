@@ -57,6 +57,23 @@ Peak detector
 - At ff_hot the idle side of the steering pair took 0.5 uA of the 1 uA. Fixed with a minimum-length
   steering pair.
 
+- The follower's error e moved 3 mV with temperature (0.3 to 3.3 mV in the channel), which made
+  the hot corners regulate 0.3 to 0.6 dB below the cold ones. Near a peak the charge diode held the
+  drive node 0.1 to 0.15 V above the feedback drain, so the two pair drains and the two load drains
+  sat at different voltages and the charging current flowed 2 to 5 mV early. A 160 kohm rppd with a
+  0.54 uA sink now sets the load gate about 85 mV below the feedback drain, with a matched sink on
+  the drive node: e is 4.3 to 4.7 mV over the five corners in the channel.
+- That shift resistor cost about 5 deg of the follower's margin. A 0.38 pF bypass across it gives
+  it back.
+- A weak diode matched to the loads removed the drift but could not charge after a step at ss, and
+  equal resistors in both pair drains starved the input device after a step. Neither was kept.
+- The bleed diode at 167 nA on 2/4 um units sat at a Vgs of 0.07 V at ff_hot, so the bleed ran 30%
+  high. Rebuilt from 1/16 um units in cascoded arrays on VREF, so it no longer follows VDD or VENV.
+- At ff_hot the charge mirrors conduct slightly when off, which moved e by 0.5 mV. An off PMOS
+  replica leaks the same current into the bleed reference.
+- The larger loop filter input added 0.47 pF on VENV and took the release slope down to 16 mV/us.
+  The hold capacitor went from 33 to 28 um square.
+
 Loop filter
 -----------
 
@@ -111,6 +128,10 @@ Bias
 Channel
 -------
 
+- With the detector's error now about 5 mV by design, the channel regulated 0.6 to 0.8 dB high at
+  every corner. The top unit of the VCM divider was shortened to 0.915 of a unit, which moves VCM
+  to 0.943 VREF: -0.09 to +0.08 dB over the five corners at 80 mVpp.
+
 - The regulated amplitude had a sigma of 0.45 dB over the 30 fixed mismatch seeds at tt (-0.85 to
   +1.01 dB), against a plan that assumed 0.26 dB. Recording VENV - VREF, VCM, the output common mode,
   the output offset and the detector error in each seed showed the vga 2 CMFB (2.0 mV sigma), the
@@ -135,3 +156,8 @@ Testbenches and measurements
   the loop's own correction (-0.66 dB at tt). It now reports the jump of VC across the edge,
   converted to dB by the gain slope at the forced point.
 - ngspice writes a one-point AC table with one data row, which the first table reader refused.
+- The row atest_peak (ATEST within 5 mV of the output peak in test mode) was met with the first
+  detector (1.0 to 2.3 mV) and is missed with the present one (4.2 to 6.3 mV), whose error of about
+  5 mV is deliberate and taken off the setpoint by the VCM divider. ATEST still tracks VENV within
+  2 uV. The row stays on the pending list with that figure until its bound is set against the
+  designed detector error.

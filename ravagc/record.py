@@ -1,14 +1,16 @@
 """Record of the closed-loop settled amplitude over the fixed mismatch seeds.
 
 Usage: python3 -m ravagc.record VALUES_CSV OUTPUT_TXT
-Reads the function bench's figures from a `signoff sim --samples 30` run and
-writes one line for each seed, with the seeds outside the 1 dB window counted.
+Reads the row regulation_mismatch (the function testbench's settled amplitude)
+from a `signoff sim --samples 30` run and writes one line for each seed, with the
+seeds outside the 1 dB window counted.
 """
 
 import csv
 import sys
 from pathlib import Path
 
+ROW = "regulation_mismatch"
 WINDOW_DB = 1.0
 EXPECTED_SAMPLES = 30
 
@@ -17,21 +19,32 @@ def read_samples(path):
     samples = {}
     with open(path, newline="") as stream:
         for row in csv.DictReader(stream):
-            if row.get("row") != "function" or "sample" not in row.get("where", ""):
+            if row.get("row") != ROW or "sample" not in row.get("where", ""):
                 continue
-            samples[row["where"]] = float(row["value"])
+            try:
+                samples[row["where"]] = float(row["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}: unreadable value for {row['where']!r}") from None
     return samples
+
+
+def sample_number(where):
+    return int(where.replace("_", " ").split()[-1])
 
 
 def main(argv):
     if len(argv) != 3:
         print(__doc__.strip().splitlines()[1], file=sys.stderr)
         return 2
-    samples = read_samples(argv[1])
+    try:
+        samples = read_samples(argv[1])
+    except (OSError, ValueError) as error:
+        print(f"record failed: {error}", file=sys.stderr)
+        return 1
     if len(samples) != EXPECTED_SAMPLES:
         print(f"record failed: {len(samples)} samples found, {EXPECTED_SAMPLES} expected", file=sys.stderr)
         return 1
-    order = sorted(samples, key=lambda where: int(where.rsplit("_", 1)[-1]))
+    order = sorted(samples, key=sample_number)
     outside = [where for where in order if abs(samples[where]) > WINDOW_DB]
     lines = [
         "Closed-loop settled output at 80 mVpp, 1 MHz, tt, schematic, 30 fixed mismatch seeds.",
