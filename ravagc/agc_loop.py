@@ -39,16 +39,5 @@ def measure():
             "input_mvpp": vin_pp * 1e3}
 
 
-def main():
-    try:
-        figures = measure()
-    except MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.report(measure))

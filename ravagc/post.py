@@ -250,18 +250,28 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m ravagc.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
+def report(measure, *arguments):
+    """Print the figures of one measurement, or its failure; returns the exit status."""
     try:
-        figures = BENCHES[argv[1]](run_folder())
+        figures = measure(*arguments)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m ravagc.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = run_folder()
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return report(BENCHES[argv[1]], folder)
 
 
 if __name__ == "__main__":

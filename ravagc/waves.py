@@ -10,6 +10,17 @@ class MeasureError(RuntimeError):
     """A measurement could not be made from the data given."""
 
 
+def _split_table(path):
+    """The header and the data rows of a wrdata file, split into fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    return path, lines[0], lines[1:]
+
+
 def read_table(path, columns):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -17,18 +28,12 @@ def read_table(path, columns):
     columns must be present; a missing file, an empty table, a short row or a
     value that is not a finite number raises MeasureError.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: no data rows")
-    header = lines[0]
+    path, header, lines = _split_table(path)
     for name in columns:
         if name not in header:
             raise MeasureError(f"{path}: column {name!r} missing from header {header}")
     rows = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in enumerate(lines, start=2):
         if len(fields) != len(header):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
         try:
@@ -48,15 +53,9 @@ def read_complex_table(path, names):
     ngspice writes a complex vector as two columns under one name; the header
     then repeats the name. Returns the frequency axis and a dict of complex arrays.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: no data rows")
-    header = lines[0]
+    path, header, lines = _split_table(path)
     try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
+        data = np.array([[float(field) for field in fields] for fields in lines])
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from None
     if data.ndim != 2 or not np.all(np.isfinite(data)):
