@@ -1,4 +1,4 @@
-ravagc agc_loop: closed loop at the fastest point with a three-tone amplitude modulation
+ravagc agc_loop: closed loop at the fastest point with a four-tone amplitude modulation
 * Run by the agc_loop command bench, which sets vin_pp from a gain sweep first.
 .include benches/fixture.spice
 

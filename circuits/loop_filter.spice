@@ -20,7 +20,7 @@ xenv_copy env_copy_drain env_side VDD VDD sg13_lv_pmos w=64u l=5u ng=16        ;
 xenv_copy_series env_copy_low VSS env_copy_drain VDD sg13_lv_pmos w=1u l=0.13u      ; same as xref_out_on
 xenv_copy_cas sink_in follow env_copy_low VDD sg13_lv_pmos w=20u l=1u ng=5    ; holds the copy's drain near VC
 xref_diode ref_side ref_gate VDD VDD sg13_lv_pmos w=64u l=5u ng=16     ; same as xenv_diode
-rref_zero ref_side ref_gate VSS rppd w=0.5u l=250u
+rref_zero ref_side ref_gate VSS rppd w=0.5u l=250u      ; matches renv_zero
 xref_out ref_out_drain ref_side VDD VDD sg13_lv_pmos w=64u l=5u ng=16  ; same as xenv_copy
 
 * NMOS mirror
@@ -37,7 +37,7 @@ xsink_out sink_out_low sink_in VSS VSS sg13_lv_nmos w=8u l=30u ; matches xsink_i
 xref_out_on VC ENB ref_out_drain VDD sg13_lv_pmos w=1u l=0.13u ; acts as a cascode below VC = 0.6 V
 xref_out_park VSS EN ref_out_drain VDD sg13_lv_pmos w=1u l=0.13u       ; keeps xref_out saturated in test mode
 xsink_out_on VC EN sink_out_top VSS sg13_lv_nmos w=1u l=0.13u  ; a second cascode near VDD
-xsink_out_park VDD ENB sink_out_top VSS sg13_lv_nmos w=0.3u l=0.13u
+xsink_out_park VDD ENB sink_out_top VSS sg13_lv_nmos w=0.3u l=0.13u    ; parks the sink in test mode, small for leakage
 
 * cascode bias
 xcas_sink cas_ref IB VSS VSS sg13_lv_nmos w=2u l=4u     ; 0.25 uA, also in test mode
@@ -65,21 +65,21 @@ xboost_ref_copy up_low boost_ref VSS VSS sg13_lv_nmos w=4u l=4u ng=2   ; 1:1 ref
 * boost outputs
 * Narrow minimum-length devices leak least at the 60 mV where the idle side rests.
 xdown_diode down down down_mid VSS sg13_lv_nmos w=0.25u l=0.13u        ; takes the down excess
-xdown_diode_low down_mid down VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+xdown_diode_low down_mid down VSS VSS sg13_lv_nmos w=0.25u l=0.13u    ; stacked, halves the idle leakage
 xdown_out VC down down_out_mid VSS sg13_lv_nmos w=1.3u l=0.13u ng=5    ; 5.2 times the diode
-xdown_out_low down_out_mid down VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=5
+xdown_out_low down_out_mid down VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=5      ; stacked like the diode
 xup_diode up up VDD VDD sg13_lv_pmos w=0.5u l=4u       ; takes the up excess, long for low leakage
 xup_out VC up VDD VDD sg13_lv_pmos w=5.2u l=4u ng=10   ; 10.4 times the diode
 
 * loop capacitor
-xcloop VC VSS cap_cmim w=65u l=65u                      ; 6.3 pF, AGC crossover near 135 kHz at tt
+xcloop VC VSS cap_cmim w=65u l=65u                      ; 6.3 pF, AGC crossover 180 kHz at tt and 270 kHz at ff_cold
 
 * test mode
 * The tail is off and two keepers draw the pair's current from the diodes instead. Their sources
 * sit on the tail's gate, so they hand over to the pair as that gate rises.
 xoff_bias bias ENB VSS VSS sg13_lv_nmos w=1u l=0.13u    ; carries the keepers' 1.2 uA
 xkeep_env env_side IB bias VSS sg13_lv_nmos w=3u l=4u ; sized on the exit step, about the pair share
-xkeep_ref ref_side IB bias VSS sg13_lv_nmos w=3u l=4u
+xkeep_ref ref_side IB bias VSS sg13_lv_nmos w=3u l=4u   ; matches xkeep_env
 xoff_down down ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; boost outputs to their rails
 xoff_up up EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 

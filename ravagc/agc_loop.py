@@ -2,7 +2,7 @@
 
 A test-mode gain sweep finds the control voltage where d(ln G)/dVC is largest;
 the closed loop is then run with the input amplitude that settles there, under a
-small three-tone amplitude modulation, and the envelope transfer gives T.
+small four-tone amplitude modulation, and the envelope transfer gives T.
 """
 
 import sys

@@ -1,6 +1,6 @@
 loop_filter: step on VC when test mode ends, and the test-mode current
-* VC is forced to 0.7 V through 1 kohm in test mode. EN rises at 5 us as the force opens, and
-* VC averaged from 0.2 to 0.7 us later is the jump that the loop sees when it takes over.
+* VC is forced to 0.7 V through the test mux's S2 and 1 kohm in test mode. S2 opens and EN rises
+* at 5 us, and VC averaged from 0.2 to 0.7 us later is the jump that the loop sees when it takes over.
 
 VDD vdd 0 {vdd}
 VLF vdd vddlf 0
@@ -9,10 +9,17 @@ VREF vref 0 0.8
 VENV venv 0 0.8
 VEN en 0 pwl(0 0 5u 0 5.01u {vdd})
 VENB enb 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
-VFORCE force 0 0.7
-SFORCE force vc hold 0 forcemodel
-VHOLD hold 0 pwl(0 1 4.99u 1 5u 0)
-.model forcemodel sw vt=0.5 ron=1k roff=1e12
+VFORCE force_src 0 0.7
+RFORCE force_src force 1k
+VS2 s2 0 pwl(0 {vdd} 4.99u {vdd} 5u 0)
+VS2B s2b 0 pwl(0 0 4.99u 0 5u {vdd})
+VS3 s3 0 0
+VS3B s3b 0 {vdd}
+VTEST test_src 0 0
+RTEST test_src test 1k
+CATEST atest 0 10p
+
+XMUX test force vc venv atest s2 s2b s3 s3b vddlf 0 test_mux
 
 XLF venv vref vc en enb ib vddlf 0 loop_filter
 

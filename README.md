@@ -152,7 +152,7 @@ its tests in tests/.
 | supply | transient at 80 mVpp, mean VDD current over whole cycles | idd_ma |
 | noise | .noise at maximum gain, input-referred at 1 MHz | input_nv |
 | stability | Tian probes at the loop-break pairs; the detector with 0 to 4 uA drawn from VENV | five phase margins |
-| agc_loop | gain sweep to find the fastest point, then a closed-loop transient with a three-tone amplitude modulation | pm_deg |
+| agc_loop | gain sweep to find the fastest point, then a closed-loop transient with a four-tone amplitude modulation | pm_deg |
 | atest | test mode at two output amplitudes | track_mv, peak_error_mv |
 | test_exit | TEST falls with VFORCE at 0.55 VDD | step_db |
 | dc_step | 5 mV differential DC step at the input, maximum gain | residual_mv |
