@@ -61,22 +61,61 @@ def db_re_reference(vpp, reference=REFERENCE_VPP):
     return 20.0 * np.log10(vpp / reference)
 
 
-def settling_time(time, value, frequency, step_time, stop, band_db=1.5, reference=REFERENCE_VPP):
-    """Time after step_time until the cycle amplitude stays within band_db of reference.
+def half_cycle_peaks(time, value, frequency, start, stop):
+    """Peaks of the full-wave output, one for each half cycle from start up to stop.
 
-    The answer is the end of the last cycle that lies outside the band, less
-    step_time, or 0 when every cycle is inside. A record whose last cycle is
-    still outside the band has not settled and raises MeasureError.
+    The DC level is the mean of the last whole cycle before stop. Each half
+    period is searched on a fine grid and the peak is refined by a parabola;
+    a maximum at a window edge belongs to the next window and is dropped.
+    Returns the peak times and the peak-to-peak amplitudes (twice each peak).
     """
-    starts, pp = envelope(time, value, frequency, step_time, stop)
-    level = 20.0 * np.log10(np.maximum(pp, 1e-12) / reference)
-    outside = np.abs(level) > band_db
+    time, value = _check_record(time, value)
+    period = 1.0 / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-12) or stop - start < 2 * period:
+        raise MeasureError("peak window lies outside the record or is under two cycles")
+    points = 200
+    count = int(np.floor((stop - start) / (period / 2) + 1e-9))
+    grid = start + (period / 2) * np.arange(count * points + 1) / points
+    samples = np.interp(grid, time, value)
+    last = (grid >= stop - period) & (grid <= stop)
+    level = np.abs(samples - samples[last].mean())
+    peak_times, peak_pp = [], []
+    for index in range(count):
+        window = level[index * points:(index + 1) * points + 1]
+        top = int(np.argmax(window))
+        if top == 0 or top == points:
+            continue
+        left, middle, right = window[top - 1:top + 2]
+        curvature = left - 2 * middle + right
+        shift = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+        peak = middle - 0.25 * (left - right) * shift
+        peak_times.append(grid[index * points + top] + shift * (period / 2) / points)
+        peak_pp.append(2 * peak)
+    if len(peak_times) < 4:
+        raise MeasureError("fewer than four half-cycle peaks found")
+    return np.array(peak_times), np.array(peak_pp)
+
+
+def settling_time(time, value, frequency, step_time, stop, band_db=1.5, reference=REFERENCE_VPP):
+    """Time after step_time until the envelope stays within band_db of reference.
+
+    The envelope is read peak by peak on the full-wave output. The entry into
+    the band is interpolated between the last peak outside it and the first
+    peak after, on the dB scale, so the answer is not quantised to cycles. A
+    record whose last peak is still outside the band has not settled and
+    raises MeasureError; 0 means every peak after the step lies inside.
+    """
+    times, pp = half_cycle_peaks(time, value, frequency, step_time, stop)
+    level = np.abs(20.0 * np.log10(np.maximum(pp, 1e-12) / reference))
+    outside = level > band_db
     if outside[-1]:
-        raise MeasureError(f"not settled by {stop:.4g} s: last cycle at {level[-1]:+.2f} dB")
+        raise MeasureError(f"not settled by {stop:.4g} s: last peak {level[-1]:.2f} dB off")
     if not outside.any():
         return 0.0
     last = np.nonzero(outside)[0][-1]
-    return float(starts[last] + 1.0 / frequency - step_time)
+    share = (level[last] - band_db) / (level[last] - level[last + 1])
+    entry = times[last] + share * (times[last + 1] - times[last])
+    return float(entry - step_time)
 
 
 def tone_phasor(time, value, frequency):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from ravagc.measure import db_re_reference, envelope, settled_pp, settling_time, tone_phasor
+from ravagc.measure import (db_re_reference, envelope, half_cycle_peaks, settled_pp, settling_time,
+                            tone_phasor)
 from ravagc.waves import MeasureError, read_table
 
 F = 1e6
@@ -63,14 +64,55 @@ def test_settling_time_known_decay():
     time, value = settling_record(0.2, 0.6, tau)
     expected = tau * np.log(0.4 / (0.2 * 10 ** (1.5 / 20) - 0.2))
     measured = settling_time(time, value, F, 4e-6, 30e-6)
-    assert measured == pytest.approx(expected, abs=1.01e-6)
+    assert measured == pytest.approx(expected, abs=0.05e-6)
 
 
 def test_settling_time_from_below():
     tau = 1e-6
     time, value = settling_record(0.2, 0.02, tau)
     expected = tau * np.log(0.18 / (0.2 - 0.2 / 10 ** (1.5 / 20)))
-    assert settling_time(time, value, F, 4e-6, 30e-6) == pytest.approx(expected, abs=1.01e-6)
+    assert settling_time(time, value, F, 4e-6, 30e-6) == pytest.approx(expected, abs=0.05e-6)
+
+
+def db_ramp_record(entry, start_db, step=5e-6, stop=40e-6, offset=0.004, phase=1.1):
+    """Envelope moving linearly in dB from start_db at the step to the 1.5 dB band edge at step + entry."""
+    time = np.linspace(0, stop, int(round(stop / 2e-9)) + 1)
+    edge = np.copysign(1.5, start_db)
+    share = np.clip((time - step) / entry, 0.0, None)
+    level = start_db + (edge - start_db) * share
+    level = np.where(start_db > 0, np.clip(level, 0.0, None), np.clip(level, None, 0.0))
+    level = np.where(time < step, 0.0, level)
+    amplitude = 0.2 * 10 ** (level / 20)
+    return time, offset + amplitude / 2 * np.sin(2 * np.pi * F * time + phase)
+
+
+@pytest.mark.parametrize("start_db", [6.0, -6.0])
+def test_settling_time_between_cycles(start_db):
+    # Enters the band at 10.4 us, where a whole-cycle reading gives 10.0 or 11.0.
+    time, value = db_ramp_record(10.4e-6, start_db)
+    measured = settling_time(time, value, F, 5e-6, 40e-6)
+    assert 10.3e-6 <= measured <= 10.5e-6
+
+
+def test_settling_time_entry_moves_with_the_envelope():
+    early = settling_time(*db_ramp_record(5.2e-6, 6.0), F, 5e-6, 40e-6)
+    late = settling_time(*db_ramp_record(7.7e-6, 6.0), F, 5e-6, 40e-6)
+    assert early == pytest.approx(5.2e-6, abs=0.1e-6)
+    assert late == pytest.approx(7.7e-6, abs=0.1e-6)
+
+
+def test_half_cycle_peaks_two_per_cycle():
+    time, value = sine(0.2, duration=20e-6, offset=0.01)
+    times, pp = half_cycle_peaks(time, value, F, 2e-6, 12e-6)
+    assert len(times) in (19, 20)
+    assert np.diff(times) == pytest.approx(0.5e-6, rel=1e-3)
+    assert pp == pytest.approx(0.2, rel=1e-3)
+
+
+def test_half_cycle_peaks_outside_record_fails():
+    time, value = sine(0.2, duration=10e-6)
+    with pytest.raises(MeasureError):
+        half_cycle_peaks(time, value, F, 5e-6, 12e-6)
 
 
 def test_settling_time_never_settles():
