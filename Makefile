@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: main test pytest signoff pending blocks mismatch-regulation clean
+.PHONY: main test pytest signoff pending layout layout-plot blocks mismatch-regulation clean
 
 main: $(VENV)/ready
 	$(SIM) function --corner tt
@@ -18,16 +18,31 @@ main: $(VENV)/ready
 	$(SIM) gain_range --corner tt
 	$(PYTHON) -m ravagc.plots build/signoff doc/plots
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Drawn cells, from their Magic scripts
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+layout-plot: $(VENV)/ready build/layout/vga.gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} -m ravagc.layout_plot \
+	  build/layout/vga.gds doc/plots/vga_layout.png
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

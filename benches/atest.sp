@@ -1,13 +1,14 @@
 ravagc atest: detector output on ATEST in test mode at two output amplitudes
 .include benches/fixture.spice
 
-* 4 mVpp, then 8 mVpp from 20 us, at maximum forced gain: outputs of about 100 and 200 mVpp,
-* where the hold node follows the peak (above VREF + 20 mV the fast discharge would pull it down)
+* 3 mVpp, then 6 mVpp from 20 us, at maximum forced gain
+* The second level stays under the fast-discharge threshold (VENV at VREF + 16 to 20 mV, an
+* output of about 260 mVpp) at every corner: 6 mVpp gives 135 to 215 mVpp for 27 to 31 dB.
 vcm cm 0 0.75
-vsp1 sigp sp1 sin(0 1m 1meg)
-vsp2 sp1 cm sin(0 1m 1meg 20u)
-vsn1 sign sn1 sin(0 -1m 1meg)
-vsn2 sn1 cm sin(0 -1m 1meg 20u)
+vsp1 sigp sp1 sin(0 0.75m 1meg)
+vsp2 sp1 cm sin(0 0.75m 1meg 20u)
+vsn1 sign sn1 sin(0 -0.75m 1meg)
+vsn2 sn1 cm sin(0 -0.75m 1meg 20u)
 vtest test_src 0 {vdd}
 vforce vforce_src 0 {vdd}
 

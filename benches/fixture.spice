@@ -1,6 +1,5 @@
-* ravagc pin conditions shared by the channel benches
-* Input sources connect to sigp and sign, TEST and VFORCE drives to test_src and vforce_src.
-.include circuits/channel.spice
+* ravagc pin conditions shared by the channel benches, supplies at full value from t = 0
+.include benches/pins.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -9,17 +8,3 @@ ibias bsup ibias 10u
 
 * amplitude reference
 vvref vref_src 0 0.8
-rvref vref_src vref 1k
-
-* signal source impedance
-rinp sigp inp 100 noisy=0
-rinn sign inn 100 noisy=0
-
-* test pins
-rtest test_src test 1k
-rforce vforce_src vforce 1k
-
-* loads
-cloadp outp 0 2p
-cloadn outn 0 2p
-catest atest 0 10p

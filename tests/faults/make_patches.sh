@@ -16,8 +16,20 @@ mk circuits/servo_net.spice 's/^XRINTP OUTP AIN VSS/XRINTP OUTP AIP VSS/; s/^XRI
 'Deliberate test bug: the servo integrator resistors are crossed, so the servo
 feeds the output offset back with the wrong sign.
 Written by tests/faults/make_patches.sh.' tests/faults/servo_sign.patch
+
+# The sizing slip is made in both views, so the layout still matches its schematic.
+both=$(mktemp)
+trap 'rm -f "$original" "$both"' EXIT
 mk circuits/vga.spice 's/^\(XMS4 S1 VC S2 VSS sg13_lv_nmos w=[0-9.]*u\) l=0.13u/\1 l=1.3u/' \
-'Deliberate test bug: the last gain-control shunt is drawn ten times too long
-(1.3 um for 0.13 um), which lowers the top of the gain curve and leaves its
-slope uneven over the regulated span.
-Written by tests/faults/make_patches.sh.' tests/faults/shunt_length.patch
+'Deliberate test bug: the last gain-control shunt is sized ten times too long
+(1.3 um for 0.13 um) in the schematic and in the layout script, which lowers
+the top of the gain curve and leaves its slope uneven over the regulated span.
+Written by tests/faults/make_patches.sh.' "$both"
+mk layout/vga.tcl 's/^    shunt_4 0.13 6 1 -2.0$/    shunt_4 1.3 6 1 -2.0/' '' "$original.layout"
+{ cat "$both"; tail -n +3 "$original.layout"; } > tests/faults/shunt_length.patch
+rm -f "$original.layout"
+
+mk layout/vga.tcl 's/^for {set k 0} {$k < 19} {incr k} {$/for {set k 0} {$k < 18} {incr k} {/' \
+'Deliberate test bug: the degeneration resistor loop in the layout script stops one
+bridge short, so its last segment is left open at the S2 end.
+Written by tests/faults/make_patches.sh.' tests/faults/degeneration_open.patch
