@@ -6,11 +6,14 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/ravagc.toml
 
+# simulations at once in the long records
+JOBS ?= 2
+
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: main test pytest signoff pending blocks mismatch-regulation clean
+.PHONY: main test pytest signoff pending blocks mismatch-regulation crossed-corners mismatch-records clean
 
 main: $(VENV)/ready
 	$(SIM) function --corner tt
@@ -46,6 +49,39 @@ mismatch-regulation: $(VENV)/ready
 	$(SIM) function --corner tt --samples 30 | tee build/mismatch_regulation.log
 	$(PYTHON) -m ravagc.record build/signoff/ravagc.sim.function/spec/values.csv \
 	  doc/records/mismatch_regulation.txt
+
+# Crossed corners: each block's short testbench set at tt and at every crossing of
+# benches/blocks/crossed.toml, then settling and agc_loop at the two crossings nearest a block need.
+# One signoff sim per run, because signoff drops a row from values.csv when any of its runs fails.
+CROSSED := benches/blocks/crossed.toml
+CROSSED_OUT := build/signoff/crossed
+RUN_CROSSED = xargs -n 2 -P $(JOBS) sh -c 'mkdir -p $(CROSSED_OUT)/$$0 && \
+  signoff sim $(CROSSED) $$1 --corner $$0 --samples 0 --out $(CROSSED_OUT)/$$0/$$1 \
+  > $(CROSSED_OUT)/$$0/$$1.log 2>&1; echo "$$1 at $$0: exit status $$?"'
+
+crossed-corners: $(VENV)/ready
+	rm -rf $(CROSSED_OUT)
+	$(PYTHON) -m ravagc.crossed blocks $(CROSSED) | $(RUN_CROSSED)
+	$(PYTHON) -m ravagc.crossed channel $(CROSSED) $(CROSSED_OUT) > $(CROSSED_OUT)/channel.txt
+	$(RUN_CROSSED) < $(CROSSED_OUT)/channel.txt
+	$(PYTHON) -m ravagc.crossed record $(CROSSED) $(CROSSED_OUT) doc/records/crossed_corners.md
+
+# Function and settling over the fixed mismatch seeds at ss_cold and ff_hot, failed seeds too.
+# SAMPLES=2 with another MISMATCH_RECORD checks the target quickly.
+SAMPLES ?= 30
+MISMATCH_CORNERS := ss_cold ff_hot
+MISMATCH_OUT := build/signoff/mismatch
+MISMATCH_RECORD ?= doc/records/mismatch_corners.md
+
+mismatch-records: $(VENV)/ready
+	rm -rf $(MISMATCH_OUT)
+	@for corner in $(MISMATCH_CORNERS); do for bench in function settling; do \
+	  mkdir -p $(MISMATCH_OUT)/$$corner; \
+	  $(SIM) $$bench --corner $$corner --samples $(SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)/$$corner/$$bench \
+	    > $(MISMATCH_OUT)/$$corner/$$bench.log 2>&1; \
+	  echo "$$bench at $$corner: exit status $$?"; \
+	done; done
+	$(PYTHON) -m ravagc.mismatch $(MISMATCH_OUT) $(SAMPLES) $(MISMATCH_RECORD) $(MISMATCH_CORNERS)
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

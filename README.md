@@ -96,6 +96,14 @@ Both make a Python virtual environment in build/venv with the packages of requir
 seeds in doc/records/mismatch_regulation.txt, and `make blocks` runs the block testbenches in
 benches/blocks at tt.
 
+Two more records look beyond the locked corners. `make crossed-corners` runs a short set of block
+testbenches at tt and at eight crossings of process, supply, temperature and passives that the
+locked corners leave out (benches/blocks/crossed.toml), then settling and agc_loop at the two
+crossings where a block came nearest its need, and writes doc/records/crossed_corners.md. `make
+mismatch-records` runs the function and settling testbenches over the 30 fixed mismatch seeds at
+ss_cold and ff_hot and writes doc/records/mismatch_corners.md, which has not been made yet. Both
+keep at most `JOBS` simulations (default 2) running, and both list every failed run.
+
 ![settled output](doc/plots/settled_output.png)
 ![gain curve](doc/plots/gain_curve.png)
 
