@@ -65,9 +65,18 @@ xref_p1 pout_a pref VDD VDD sg13_lv_pmos w=2u l=2u      ; two by two units, 167 
 xref_p2 nref pref pout_a VDD sg13_lv_pmos w=2u l=2u
 xref_p3 pout_b pref VDD VDD sg13_lv_pmos w=2u l=2u
 xref_p4 nref pref pout_b VDD sg13_lv_pmos w=2u l=2u
-xref_nin nref nref VSS VSS sg13_lv_nmos w=1u l=16u m=2  ; long, so the diode stays saturated at ff_hot
-xbleed_1 bleed_top nref bleed_mid VSS sg13_lv_nmos w=1u l=18.8u        ; two in series, 39 nA, 20 mV/us
-xbleed_2 bleed_mid nref VSS VSS sg13_lv_nmos w=1u l=18.8u
+* The kit draws no device longer than 10 um, so the diode and the bleed are series stacks.
+* Each segment adds its own halo, and a stack carries 8% (ff_hot) to 44% (ss_cold) less
+* than one device of the same length at the same gate voltage. Both sides therefore use
+* segments of about the same length, which keeps their ratio.
+xref_nin_a1 nref nref nin_a VSS sg13_lv_nmos w=1u l=8u  ; 16 um a stack, so the diode stays saturated at ff_hot (0.21 V)
+xref_nin_a2 nin_a nref VSS VSS sg13_lv_nmos w=1u l=8u
+xref_nin_b1 nref nref nin_b VSS sg13_lv_nmos w=1u l=8u  ; second stack as separate instances, which mismatch independently
+xref_nin_b2 nin_b nref VSS VSS sg13_lv_nmos w=1u l=8u
+xbleed_1 bleed_top nref bleed_mid1 VSS sg13_lv_nmos w=1u l=9.3u        ; four in series, 37.2 um sets 39 nA, 20 mV/us
+xbleed_2 bleed_mid1 nref bleed_mid2 VSS sg13_lv_nmos w=1u l=9.3u
+xbleed_3 bleed_mid2 nref bleed_mid3 VSS sg13_lv_nmos w=1u l=9.3u
+xbleed_4 bleed_mid3 nref VSS VSS sg13_lv_nmos w=1u l=9.3u
 xbleed_cas VENV VREF bleed_top VSS sg13_lv_nmos w=1u l=1u
 
 * Leakage of the charge mirrors at hot, fast corners lifts the hold node between peaks.

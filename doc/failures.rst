@@ -73,6 +73,16 @@ Peak detector
   replica leaks the same current into the bleed reference.
 - The larger loop filter input added 0.47 pF on VENV and took the release slope down to 16 mV/us.
   The hold capacitor went from 33 to 28 um square.
+- The bleed diode (two 1/16 um devices) and the bleed mirror (two 1/18.8 um in series) were
+  longer than the 10 um that the kit draws, and its models are not known to hold beyond that.
+  A stack carries 20% less than one device of the same length at the same gate voltage at tt,
+  8% less at ff_hot and 44% less at ss_cold, because every segment brings its own halo. Both
+  sides are now stacks of segments of about the same length (two stacks of 2 x 8 um for the
+  diode, 4 x 9.3 um for the bleed), so the ratio is kept. The bleed is within 0.8% of the long
+  devices' at every corner, and e moves by 0.032 mV at most. The diode's two halves are now
+  separate instances rather than one with m = 2, which shared one mismatch draw.
+- Five bleed segments of 7.0 to 7.4 um moved the bleed by 6 to 8% between ss_cold and ff_hot,
+  and a bleed narrowed to 0.86 um on 9.3 um segments by 7%. Neither was kept.
 
 Loop filter
 -----------
