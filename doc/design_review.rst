@@ -134,3 +134,63 @@ Second review
      - serious
      - Testbench atest: test mode at two output amplitudes, ATEST against VENV and against the peak
      - Project rows atest_track and atest_peak at every corner
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as at a design review, and CI's own records were measured again at
+fine resolution: the settling waveforms of the 30 fixed mismatch seeds at tt, each sample's figures,
+and a few short runs of single steps and operating points at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A step up drives VC far into the gain floor, and the climb back misses 10 us under mismatch
+     - After the 32 to 320 mVpp step four of the 30 seeds at tt settled in 10.2 to 10.7 us. The down
+       boost and an overshoot of the sink mirror carried VC from 0.89 V to about 0.41 V, far below
+       the bottom of the span (about 0.68 V). The output then sat near -4 dB with about 18 mV of
+       error, just over the 15 mV boost onset, and VC climbed back at the bare OTA rate.
+     - blocking
+     - C1_FIX
+     - Project row settling_up_mismatch over the 30 seeds at tt (reuses the settling runs); row
+       settling_up at every corner
+   * - C2
+     - The settling figure was quantised to whole cycles and read early
+     - A cycle's peak-to-peak leads a rising envelope, and the figure was the end of the last whole
+       cycle outside the band, so an envelope entering the band at 10.4 us read 10.0.
+     - serious
+     - The envelope is read peak by peak on the full-wave output and the band entry is interpolated
+     - Known-answer tests in tests/test_measure.py (entry at 10.4 us from above and from below must
+       read 10.3 to 10.5 us)
+   * - C3
+     - The second level of the atest testbench ran the detector into its fast-discharge threshold
+     - At 8 mVpp and 31 dB (ff_cold) the output was about 281 mVpp and VENV sat 19.7 mV over VREF,
+       where the discharge clamps it, so atest_peak read 6.3 mV.
+     - minor
+     - Levels of 3 and 6 mVpp keep the output under about 215 mVpp at every corner; the bound
+       stays 5 mV
+     - Row atest_peak at every corner
+   * - C4
+     - Channel lengths over 10 um
+     - The loop filter used L = 12 and 30 um and the peak detector 16 and 18.8 um, beyond the kit's
+       generators and the models' known range.
+     - minor
+     - Series stacks of at most 10 um, sized as stacks; the detector's bleed stays within 0.8% and
+       its error within 0.03 mV, so the setpoint divider needed no new trim
+     - Regulation rows at every corner; block testbenches det_release, det_track, lf_gain and
+       lf_offset
+   * - C5
+     - The startup testbench powered VREF and IBIAS before VDD
+     - The fixture drove both at full value from t = 0 while the testbench said that they ramp
+       with the supply.
+     - minor
+     - VDD, the bench supply behind IBIAS, IBIAS and VREF ramp together over 10 us, with TEST open
+     - Row startup at every corner

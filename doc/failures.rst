@@ -36,6 +36,31 @@ VGA cell
   has only about 14 dB of gain at 1.08 V, so its input error was 3.5 mV. The last shunt went from
   3 to 6 um, which reaches 20 dB of channel gain at a lower VC: -0.16 dB.
 
+VGA layout
+----------
+
+Each failure below was met while layout/vga.tcl was written, in the kit's KLayout DRC deck or in
+the LVS match through `signoff extract`.
+
+- With its defaults the kit's MOS generator puts Metal2 on the gate bars as well as on the source
+  and drain strips, 0.15 um apart (M2.b, 0.21 um). Gate bars are drawn in Metal1 only
+  (viagate 0), and each gate is picked up through a via1 in the middle of a finger, where a
+  Metal2 riser clears the strips by 0.24 um.
+- Vias drawn as bare 0.2 um boxes left 5 nm of metal around the cut against the kit's 10 nm, and
+  the Metal2 pad between a via1 and a via2 was under the 0.144 um2 minimum area. Every via now
+  gets pads of its own, and stacked pads are 0.3 x 0.5 um.
+- The rsil generator's own guard ring sits 0.2 um from the EXTBlock that it draws (EXTB.c, 0.31
+  um). Without the guard and with 'bar 0' the resistor was not extracted as a device at all in a
+  cell of its own, but it is in the flat extraction that LVS uses once a substrate ring surrounds
+  it. The arrays are drawn bare, with our ring 0.35 um outside the EXTBlock.
+- The generator puts Metal2 on every resistor pad, so the first three-pitch hops of the load
+  resistor chains, drawn in Metal2, shorted the other chain's pads (LVS: 4 rsil in the layout for
+  3 in the schematic). The hops are in Metal3.
+- The Metal2 pads that the rsil generator draws on a 0.5 um segment are under the minimum area
+  where nothing else joins them. Each pad of the degeneration resistor gets a 0.36 x 0.42 um pad.
+- The first placement of the CMFB's second PMOS row overlapped the n-tap ring, which the deck
+  reported as some 400 contact, implant and buried-layer errors. The row moved up by 1.5 um.
+
 Peak detector
 -------------
 
@@ -166,6 +191,15 @@ Testbenches and measurements
   the loop's own correction (-0.66 dB at tt). It now reports the jump of VC across the edge,
   converted to dB by the gain slope at the forced point.
 - ngspice writes a one-point AC table with one data row, which the first table reader refused.
+- The settling figure was the end of the last whole 1 us cycle outside the band, and a cycle's
+  peak-to-peak leads a rising envelope, so an envelope entering the band at 10.4 us read 10.0. The
+  envelope is now read peak by peak on the full-wave output, and the band entry is interpolated
+  between the last peak outside and the first inside (known-answer test at 10.4 us).
+- At 8 mVpp the second level of the atest testbench drove the output to about 281 mVpp at ff_cold,
+  31 dB, where VENV sits 19.7 mV over VREF and the fast discharge clamps it (6.3 mV of error). The
+  levels are now 3 and 6 mVpp, which keep the output under about 215 mVpp at every corner.
+- The startup testbench drove VREF and IBIAS at full value from t = 0 while VDD ramped. All three
+  now ramp together over 10 us, with TEST open.
 - The row atest_peak (ATEST within 5 mV of the output peak in test mode) was met with the first
   detector (1.0 to 2.3 mV) and is missed with the present one (4.2 to 6.3 mV), whose error of about
   5 mV is deliberate and taken off the setpoint by the VCM divider. ATEST still tracks VENV within
