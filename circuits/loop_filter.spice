@@ -8,8 +8,10 @@ xbias_on IB EN bias VSS sg13_lv_nmos w=0.3u l=0.13u     ; carries no current
 xtail tail bias VSS VSS sg13_lv_nmos w=8.6u l=4u ng=4   ; 1.3 uA, Gm scales with this width
 
 * input pair
-xin_env env_side VENV tail VSS sg13_lv_nmos w=20u l=12u ng=2    ; 240 um2 for 0.25 mV sigma, weak inversion
-xin_ref ref_side VREF tail VSS sg13_lv_nmos w=20u l=12u ng=2    ; matches xin_env
+xin_env_top env_side VENV env_low VSS sg13_lv_nmos w=20u l=6u ng=2    ; 240 um2 in two lengths for 0.25 mV sigma, weak inversion
+xin_env_bottom env_low VENV tail VSS sg13_lv_nmos w=20u l=6u ng=2     ; two lengths, the kit stops at 10 um
+xin_ref_top ref_side VREF ref_low VSS sg13_lv_nmos w=20u l=6u ng=2    ; matches xin_env
+xin_ref_bottom ref_low VREF tail VSS sg13_lv_nmos w=20u l=6u ng=2     ; own instance for its own mismatch draw
 
 * PMOS mirrors
 * Each diode takes its gate through about 2/gm and the copies hang on the drain node, so the
@@ -17,7 +19,7 @@ xin_ref ref_side VREF tail VSS sg13_lv_nmos w=20u l=12u ng=2    ; matches xin_en
 xenv_diode env_side env_gate VDD VDD sg13_lv_pmos w=64u l=5u ng=16     ; 320 um2, weak inversion for headroom near VDD
 renv_zero env_side env_gate VSS rppd w=0.5u l=250u                     ; about 2/gm
 xenv_copy env_copy_drain env_side VDD VDD sg13_lv_pmos w=64u l=5u ng=16        ; 1:1 copy to the NMOS mirror
-xenv_copy_series env_copy_low VSS env_copy_drain VDD sg13_lv_pmos w=1u l=0.13u      ; same as xref_out_on
+xenv_copy_series env_copy_low VSS env_copy_drain VDD sg13_lv_pmos w=0.5u l=0.13u      ; half of xref_out_on, keeps the output conductance positive below VC = 0.6 V
 xenv_copy_cas sink_in follow env_copy_low VDD sg13_lv_pmos w=20u l=1u ng=5    ; holds the copy's drain near VC
 xref_diode ref_side ref_gate VDD VDD sg13_lv_pmos w=64u l=5u ng=16     ; same as xenv_diode
 rref_zero ref_side ref_gate VSS rppd w=0.5u l=250u      ; matches renv_zero
@@ -26,10 +28,14 @@ xref_out ref_out_drain ref_side VDD VDD sg13_lv_pmos w=64u l=5u ng=16  ; same as
 * NMOS mirror
 * The input is a plain diode; the output cascode takes its gate from a replica stack, so both
 * bottoms sit at the same Vds over the whole VC range.
-xsink_in sink_in sink_gate VSS VSS sg13_lv_nmos w=8u l=30u     ; 240 um2, gm/Id 14 to keep its share of the offset low
+xsink_in_top sink_in sink_gate sink_in_1 VSS sg13_lv_nmos w=8u l=10u     ; 240 um2 in three lengths, gm/Id 14 to keep its share of the offset low
+xsink_in_mid sink_in_1 sink_gate sink_in_2 VSS sg13_lv_nmos w=8u l=10u     ; stack, the kit stops at 10 um
+xsink_in_bottom sink_in_2 sink_gate VSS VSS sg13_lv_nmos w=8u l=10u    ; same as xsink_in_top
 xsink_zero sink_in cas sink_gate VSS sg13_lv_nmos w=8u l=4u    ; zero resistor at the Vgs of xcas_top, so it tracks 1/gm
 xsink_out_cas sink_out_top cas sink_out_low VSS sg13_lv_nmos w=16u l=4u ng=2   ; long for the output resistance
-xsink_out sink_out_low sink_in VSS VSS sg13_lv_nmos w=8u l=30u ; matches xsink_in
+xsink_out_top sink_out_low sink_in sink_out_1 VSS sg13_lv_nmos w=8u l=10u ; matches xsink_in
+xsink_out_mid sink_out_1 sink_in sink_out_2 VSS sg13_lv_nmos w=8u l=10u   ; own instances for their own draws
+xsink_out_bottom sink_out_2 sink_in VSS VSS sg13_lv_nmos w=8u l=10u     ; same as xsink_out_top
 
 * outputs
 * Both output currents keep flowing in test mode and are parked at a rail, so no mirror node
@@ -44,7 +50,9 @@ xcas_sink cas_ref IB VSS VSS sg13_lv_nmos w=2u l=4u     ; 0.25 uA, also in test 
 xcas_pdiode cas_ref cas_ref VDD VDD sg13_lv_pmos w=4u l=2u     ; turns the sink into a source
 xcas_pout cas cas_ref VDD VDD sg13_lv_pmos w=4u l=2u   ; about 0.33 uA into the replica
 xcas_top cas cas cas_mid VSS sg13_lv_nmos w=14u l=4u ng=2      ; cascode density
-xcas_bottom cas_mid cas_mid VSS VSS sg13_lv_nmos w=4.8u l=30u  ; mirror density, with the DIBL of the cascodes taken up
+xcas_bottom_top cas_mid cas_mid cas_1 VSS sg13_lv_nmos w=5.2u l=10u  ; mirror density, with the DIBL of the cascodes taken up
+xcas_bottom_mid cas_1 cas_mid cas_2 VSS sg13_lv_nmos w=5.2u l=10u    ; width set on the stack, which needs more Vgs than one device
+xcas_bottom_bottom cas_2 cas_mid VSS VSS sg13_lv_nmos w=5.2u l=10u    ; same as xcas_bottom_top
 
 * follower
 * The PMOS cascode sits one Vgs below VC, so the copy sees about the Vsd of xref_out.
@@ -82,5 +90,47 @@ xkeep_env env_side IB bias VSS sg13_lv_nmos w=3u l=4u ; sized on the exit step, 
 xkeep_ref ref_side IB bias VSS sg13_lv_nmos w=3u l=4u   ; matches xkeep_env
 xoff_down down ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; boost outputs to their rails
 xoff_up up EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* floor hold
+* After a step up the sink mirror overshoots to three or four times the tail for about a
+* microsecond, because xsink_zero saturates and the large diode gate slews slowly. With the down
+* boost this carried VC far below the span. While the error is large the arm node rises, and a
+* pair then sources current into VC below about 0.67 V. The arm capacitor keeps the hold on for
+* about 0.8 us after the error has fallen back, until the overshoot has decayed. In regulation
+* the arm stays low and the hold carries no current.
+
+* arm comparator
+xarm_env arm env_side VDD VDD sg13_lv_pmos w=2u l=1u ng=3      ; 0.1 uA, finger width of xboost_env
+xarm_ref arm boost_ref VSS VSS sg13_lv_nmos w=2.3u l=4u        ; 1.15 of xarm_env, trips at 13 to 28 mV of error
+xarm_cap VSS arm VSS VSS sg13_lv_nmos w=2u l=2u        ; release delay, not more: it also slows the arming
+xarm_inv_p armb arm VDD VDD sg13_lv_pmos w=0.3u l=0.13u        ; minimum size, drives one gate
+xarm_inv_n armb arm VSS VSS sg13_lv_nmos w=0.3u l=0.13u        ; minimum size
+
+* floor reference, 5/6 of VREF
+* The bottom of the span sits 55 to 75 mV below VCM at every corner, because the VGA's source
+* node falls as its shunt threshold rises. A replica of the pair and the l = 8 um shunt at a
+* fraction of a microampere moved by 60 to 80 mV over the corners, so the floor is a ratio of VREF.
+xfloor_top VREF floor_ref VSS rppd w=0.5u l=250u       ; unit segments keep the ratio, 1 uA from VREF
+xfloor_bottom1 floor_ref floor_1 VSS rppd w=0.5u l=250u        ; five units below the top
+xfloor_bottom2 floor_1 floor_2 VSS rppd w=0.5u l=250u
+xfloor_bottom3 floor_2 floor_3 VSS rppd w=0.5u l=250u
+xfloor_bottom4 floor_3 floor_4 VSS rppd w=0.5u l=250u
+xfloor_bottom5 floor_4 VSS VSS rppd w=0.5u l=250u
+
+* floor pair, tail only while armed
+xfloor_vc VDD VC floor_tail VSS sg13_lv_nmos w=2u l=2u         ; small gate on VC
+xfloor_ref hold floor_ref floor_tail VSS sg13_lv_nmos w=2u l=2u        ; matches xfloor_vc
+xfloor_arm floor_tail arm floor_src VSS sg13_lv_nmos w=0.3u l=0.13u    ; short for a high threshold above the idle arm level
+xfloor_tail floor_src bias VSS VSS sg13_lv_nmos w=5.3u l=4u    ; 0.8 uA, off in test mode with the OTA tail
+
+* hold output
+* The bleed takes the first third of the pair's current, so the hold stops about 25 mV above
+* floor_ref instead of fading out over 0.1 V and lifting VC while the overshoot decays.
+xhold_bleed hold cas_ref VDD VDD sg13_lv_pmos w=3.2u l=2u      ; 0.26 uA, a third of the tail
+xhold_diode hold hold VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; short, so the hold gate slews in 0.1 us
+xhold_out VC hold hold_src VDD sg13_lv_pmos w=8u l=0.5u ng=2   ; 16 times the excess, 6 uA at 0.1 V below the floor
+xhold_on hold_src armb VDD VDD sg13_lv_pmos w=2u l=0.5u        ; open only while armed, for the idle leakage into VC
+xoff_hold hold EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; hold off in test mode
+xoff_arm arm ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; arm low in test mode
 
 .ends loop_filter

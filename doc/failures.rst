@@ -97,6 +97,37 @@ Loop filter
 - After the last shunt was widened, the AGC crossover at ff_cold rose above the highest tone of the
   agc_loop testbench (290 kHz), so no margin could be read. C_loop went from 5 to 6.3 pF, and the
   testbench uses four tones from 40 to 350 kHz: 64 deg at 283 kHz at ff_cold.
+- The 12 um input pair and the 30 um mirror and replica bottoms were longer than the kit's 10 um,
+  and became stacks of two 6 um and three 10 um devices. The stacks have less output conductance
+  than one long device, and at ff_cold the cell's output conductance went negative near VC = 0.45 V
+  (-0.43 nS), where xref_out_on has become a cascode but the env copy still follows VC. The copy's
+  series switch was halved so that the copy stops following VC first: 0.8 nS or more from 0.35 to
+  1.0 V. The stacked replica bottoms went from 4.8 to 5.2 um to recentre the offset: within 0.21 mV
+  over the corners.
+- After the 32 to 320 mVpp step the output took 7.5 us at tt to come within 1.5 dB, and 4.4 to
+  10.3 us over the 30 seeds. The down boost and the OTA carried VC from 0.89 V to 0.40 V, far below
+  the bottom of the span at 0.68 V. There the output sits at the gain floor, its 18 mV of error is
+  barely past the boost onset, and VC climbs back at the bare OTA rate of about 55 mV/us.
+- Stopping only the down boost at the floor (an ideal switch) gained 0.6 us. The sink mirror itself
+  overshoots to 3.6 uA at tt and 5.5 uA at ss_cold for about 1 us, up to four times the tail:
+  xsink_zero saturates near the cascode bias current, so the large diode gate slews slowly while the
+  output copy runs ahead on sink_in. A floor hold now sources up to about 6 uA into VC below about
+  0.67 V (5/6 of VREF) while the error is large: that step settles in 0.7 to 1.2 us over the
+  corners, and the 20 to 200 mVpp step is now the slower one.
+- Cutting the sink output and the boost below the floor, instead of sourcing current, only postponed
+  the overshoot. When the cut opened, the mirror dumped 4.8 uA into VC and VC still fell to 0.55 V.
+- A floor from a replica of the VGA pair and the l = 8 um shunt at 0.1 to 0.25 uA moved by 60 to
+  80 mV over the corners, while the bottom of the span moves by 21 mV, because the VGA's source node
+  falls as the shunt threshold rises. The floor is an rppd ratio of VREF instead.
+- A hold driven by a plain pair fades out over about 0.1 V, so as the overshoot decayed it lifted VC
+  up to 60 mV above the floor at ss_hot, and the output settled from above. A bleed of a third of
+  the pair's tail now takes the first part of its current, and the hold stops about 25 mV above the
+  floor reference.
+- Without a capacitor on the arm node the hold let go 0.75 us after the step, while the sink still
+  overshot by 2.9 uA, and VC then fell by 85 mV. A 2/2 um gate now holds it until about 1.4 us at
+  tt. A larger one also delayed the arming and let VC fall further before the hold caught it.
+- The hold's output PMOS leaked 5 nA into VC at ff_hot with its gate at VDD, 0.4 mV of setpoint. A
+  series switch that opens only while armed leaves 0.9 nA.
 
 Servo
 -----
