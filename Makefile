@@ -75,7 +75,7 @@ RUN_CROSSED = xargs -n 2 -P $(JOBS) sh -c 'mkdir -p $(CROSSED_OUT)/$$0 && \
   signoff sim $(CROSSED) $$1 --corner $$0 --samples 0 --out $(CROSSED_OUT)/$$0/$$1 \
   > $(CROSSED_OUT)/$$0/$$1.log 2>&1; echo "$$1 at $$0: exit status $$?"'
 
-crossed-corners: $(VENV)/ready
+crossed-corners: $(VENV)/ready layout
 	rm -rf $(CROSSED_OUT)
 	$(PYTHON) -m ravagc.crossed blocks $(CROSSED) | $(RUN_CROSSED)
 	$(PYTHON) -m ravagc.crossed channel $(CROSSED) $(CROSSED_OUT) > $(CROSSED_OUT)/channel.txt
@@ -89,7 +89,7 @@ MISMATCH_CORNERS := ss_cold ff_hot
 MISMATCH_OUT := build/signoff/mismatch
 MISMATCH_RECORD ?= doc/records/mismatch_corners.md
 
-mismatch-records: $(VENV)/ready
+mismatch-records: $(VENV)/ready layout
 	rm -rf $(MISMATCH_OUT)
 	@for corner in $(MISMATCH_CORNERS); do for bench in function settling; do \
 	  mkdir -p $(MISMATCH_OUT)/$$corner; \

@@ -159,7 +159,10 @@ and a few short runs of single steps and operating points at tt, ss_cold and ff_
        the bottom of the span (about 0.68 V). The output then sat near -4 dB with about 18 mV of
        error, just over the 15 mV boost onset, and VC climbed back at the bare OTA rate.
      - blocking
-     - C1_FIX
+     - An armed floor hold in the loop filter. While the error is large, a pair compares VC with 5/6
+       of VREF and sources up to 8 uA into VC below it, and a small capacitor keeps it armed for
+       about 0.8 us after the error falls back, until the sink mirror's overshoot has decayed. In
+       regulation it carries no current.
      - Project row settling_up_mismatch over the 30 seeds at tt (reuses the settling runs); row
        settling_up at every corner
    * - C2

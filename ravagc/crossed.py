@@ -21,7 +21,7 @@ BLOCKS = [
     ("Loop filter", ["lf_gain"]),
     ("Offset servo", ["servo_stability"]),
 ]
-CHANNEL = ["settling", "agc_loop"]
+CHANNEL = ["settling", "regulation", "agc_loop"]
 CHANNEL_CROSSINGS = 2
 
 # Detector error may move 1 mV either way about tt (budget: detector error e spread).
@@ -350,8 +350,9 @@ def render(command, corners, rows, results, chosen):
         "high one. The crossings below combine process, supply, temperature and passives in the other "
         "ways that the specification's range allows, to show whether each block still works there. "
         "Each block's short testbench set ran once at every crossing and once at tt for reference, "
-        "and the channel's settling and agc_loop testbenches ran at the two crossings nearest a block "
-        "need. Every figure is a schematic figure from ngspice with the kit's devices.",
+        "and the channel's settling, regulation and agc_loop testbenches ran at the two crossings "
+        "nearest a block need. Every figure is from ngspice with the kit's devices: the vga is its "
+        "extracted layout and every other cell its schematic.",
         "",
         "The short sets are the CMFB loop gain and the idle point for the VGA, the follower margin, "
         "tracking and release for the peak detector, the DC gain sweep for the loop filter and the "
@@ -389,11 +390,10 @@ def render(command, corners, rows, results, chosen):
         "",
         "## Channel",
         "",
-        "The settling and AGC loop testbenches take minutes each, so they ran at the two crossings "
+        "The settling, regulation and AGC loop testbenches take minutes each, so they ran at the two crossings "
         "where some block came nearest its need (the smallest margin, as a share of the need, over "
-        "every bounded block figure; a failed run counts as nearest of all). The AGC loop and the "
-        "settling run through all four blocks, so a block near its need is where the channel is "
-        "most likely to miss.",
+        "every bounded block figure; a failed run counts as nearest of all). These three run through "
+        "all four blocks, so a block near its need is where the channel is most likely to miss.",
         "",
         "| crossing | nearest need | figure | margin |",
         "|---|---|---|---|",

@@ -44,6 +44,7 @@ ROWS = [
     ("lf_dc_gain", "lf_gain.dc_gain_db", "min = 50", "dB"),
     ("servo_pm", "servo_stability.servo_pm_deg", "min = 60", "deg"),
     ("settling_up", "settling.up_us", "max = 10", "us"),
+    ("regulation_low", "regulation.low_db", "min = -1\nmax = 1", "dB"),
     ("agc_pm", "agc_loop.pm_deg", "min = 45", "deg"),
     ("agc_crossover", "agc_loop.crossover_khz", "max = 250", "kHz"),
 ]
@@ -69,7 +70,7 @@ def write_project(root, values_by_corner):
     config.write_text("\n".join(lines))
     out = root / "out"
     for corner, values in values_by_corner.items():
-        for bench in benches[:-2]:
+        for bench in benches[:-3]:
             write_run(out, corner, bench, {name: values.get(name) for name, figure, _, _ in ROWS
                                            if figure.startswith(bench + ".")})
     return config, out
@@ -120,8 +121,9 @@ def test_failed_run_is_nearest(tmp_path):
     corners, rows = crossed.read_config(config)
     results = crossed.read_results(out, crossed.block_plan(corners), rows)
     plan = crossed.channel_plan(corners, rows, results)
-    assert plan == [("fs_lovdd_hot", "settling"), ("fs_lovdd_hot", "agc_loop"),
-                    ("ff_lovdd_hot_wcs", "settling"), ("ff_lovdd_hot_wcs", "agc_loop")]
+    assert plan == [("fs_lovdd_hot", "settling"), ("fs_lovdd_hot", "regulation"), ("fs_lovdd_hot", "agc_loop"),
+                    ("ff_lovdd_hot_wcs", "settling"), ("ff_lovdd_hot_wcs", "regulation"),
+                    ("ff_lovdd_hot_wcs", "agc_loop")]
 
 
 def test_record_known_markdown(tmp_path):
@@ -132,7 +134,9 @@ def test_record_known_markdown(tmp_path):
              last="loop measure failed at step 3")
     write_run(out, "fs_lovdd_hot", "settling", {"settling_up": 6.5})
     write_run(out, "fs_lovdd_hot", "agc_loop", {"agc_pm": 44.2, "agc_crossover": 120.0})
+    write_run(out, "fs_lovdd_hot", "regulation", {"regulation_low": -0.31})
     write_run(out, "sf_lovdd_cold", "settling", {"settling_up": 10.25})
+    write_run(out, "sf_lovdd_cold", "regulation", {"regulation_low": -1.25})
     reason = "no line 'pm_deg = number' was printed (only: crossover_khz)"
     write_run(out, "sf_lovdd_cold", "agc_loop", {"agc_crossover": 181.5},
               f"row agc_pm, not measured: 1 of 1 runs gave no value: at sf_lovdd_cold, {reason}; see run.log\n")
@@ -145,6 +149,7 @@ def test_record_known_markdown(tmp_path):
     assert problems == [
         "- det_track at sf_lovdd_cold: detector_error_mv = 5.5 mV, need tt +-1 mV.",
         "- settling at sf_lovdd_cold: up_us = 10.25 us, need <= 10 us.",
+        "- regulation at sf_lovdd_cold: low_db = -1.25 dB, need >= -1 and <= 1 dB.",
         "- agc_loop at sf_lovdd_cold: pm_deg failed (no line 'pm_deg = number' was printed (only: crossover_khz)).",
         "- vga_cmfb at ff_lovdd_hot_wcs: vga1_cmfb_pm_deg = 59.99996 deg, need >= 60 deg.",
         "- det_stability at fs_lovdd_hot: failed, no figures "
@@ -166,6 +171,13 @@ def test_record_known_markdown(tmp_path):
         "| need | >= 45 | <= 250 |",
         "| fs_lovdd_hot | **44.2 MISSED** | 120 |",
         "| sf_lovdd_cold | **FAILED** | 181.5 |",
+    ]) in text
+    assert "\n".join([
+        "| corner | low_db (dB) |",
+        "|---|---|",
+        "| need | >= -1 and <= 1 |",
+        "| fs_lovdd_hot | -0.31 |",
+        "| sf_lovdd_cold | **-1.25 MISSED** |",
     ]) in text
     assert "| fs_lovdd_hot | det_stability.detector_pm_deg >= 60 | failed | failed |" in text
     assert "| sf_lovdd_cold | det_track.detector_error_mv tt +-1 | 5.5 | -27.0 % |" in text
