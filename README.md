@@ -91,18 +91,23 @@ Two commands do all set-up on a fresh machine:
 | `make main` | runs the function and regulation testbenches and the gain sweep at tt, and writes doc/plots/settled_output.png and doc/plots/gain_curve.png |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Both make a Python virtual environment in build/venv with the packages of requirements.txt.
-`make mismatch-regulation` records the closed-loop settled amplitude over the 30 fixed mismatch
-seeds in doc/records/mismatch_regulation.txt, and `make blocks` runs the block testbenches in
-benches/blocks at tt.
+Both make a Python virtual environment in build/venv with the packages of requirements.txt. `make
+test` first draws the vga from its Magic script (`make layout`, build/layout/vga.gds), because both
+sign-off configurations read that GDS: signoff/ravagc.toml judges the whole channel with the vga's
+extracted netlist and every other cell as a schematic, and signoff/vga.toml judges the drawn vga
+alone (DRC, LVS and one gain row).
 
-Two more records look beyond the locked corners. `make crossed-corners` runs a short set of block
-testbenches at tt and at eight crossings of process, supply, temperature and passives that the
-locked corners leave out (benches/blocks/crossed.toml), then settling and agc_loop at the two
-crossings where a block came nearest its need, and writes doc/records/crossed_corners.md. `make
-mismatch-records` runs the function and settling testbenches over the 30 fixed mismatch seeds at
-ss_cold and ff_hot and writes doc/records/mismatch_corners.md, which has not been made yet. Both
-keep at most `JOBS` simulations (default 2) running, and both list every failed run.
+Longer runs are make targets whose results are committed under doc/records with their generator,
+failed runs included. `make mismatch-regulation` records the closed-loop settled amplitude over
+the 30 fixed mismatch seeds at tt (doc/records/mismatch_regulation.txt). `make mismatch-records`
+records the function and settling testbenches over the same seeds at ss_cold and ff_hot
+(doc/records/mismatch_corners.md). `make crossed-corners` runs a short set of block testbenches at
+eight crossings of process, supply, temperature and passives that the locked corners leave out
+(benches/blocks/crossed.toml), then settling, regulation and agc_loop at the two crossings where a
+block came nearest its need (doc/records/crossed_corners.md). These keep at most `JOBS`
+simulations (default 2) running. `make blocks` runs the block testbenches in benches/blocks at tt,
+and `make layout-plot` renders doc/plots/vga_layout.png from the GDS with KLayout's Python module
+(set `PYTHON_EXE` to a Python that has it).
 
 ![settled output](doc/plots/settled_output.png)
 ![gain curve](doc/plots/gain_curve.png)
@@ -127,35 +132,61 @@ and S3 connects VENV to ATEST. When TEST falls, the loop starts from the forced 
 
 | cell | file | contents | current (tt) |
 |---|---|---|---|
-| vga (x2) | circuits/vga.spice | degenerated NMOS pair, four graded triode shunts on VC, PMOS loads, rsil load with centre tap, folded-amplifier CMFB | 2 x 330 uA |
+| vga (x2, drawn) | circuits/vga.spice, layout/vga.tcl | degenerated NMOS pair, four graded triode shunts on VC, PMOS loads, rsil load with centre tap, folded-amplifier CMFB | 2 x 330 uA |
 | peak_detector | circuits/peak_detector.spice | one self-cascoded pair per output against VENV, level-shifted load gate, one-way 2:1 charge mirrors, 1.9 pF hold, cascoded bleed, fast discharge above VREF + 20 mV | 40 uA |
-| loop_filter | circuits/loop_filter.spice | symmetrical OTA with long-L output mirrors and a replica-biased cascoded sink, boost branch above 15 mV of error, test-mode disable with keepers, 6.3 pF C_loop | 4 uA |
+| loop_filter | circuits/loop_filter.spice | symmetrical OTA with stacked long-L mirrors and a replica-biased cascoded sink, boost branch above 15 mV of error, floor hold that keeps VC at 5/6 of VREF or above after a step up, test-mode disable with keepers, 6.3 pF C_loop | 4.3 uA |
 | servo_amp | circuits/servo_amp.spice | fully differential two-stage Miller op-amp, first stage with a resistive common-mode sense, output CMFB on the second-stage sinks | 62 uA |
 | servo_net | circuits/servo_net.spice | R_int 600 kohm, C_int 5 pF, Rin 1 kohm, Rfb 20 kohm | 0 |
 | test_mux | circuits/test_mux.spice | transmission gates S2 and S3, TEST pull-down | 0 |
 | test_ctrl | circuits/test_ctrl.spice | TEST decode from the kit's standard cells | leakage |
 | bias | circuits/bias.spice | cascoded IBIAS mirror, PMOS distribution, rppd VCM divider (0.943 VREF) | 52 uA |
 
-circuits/channel.spice wires the cells with estimated wire loads (the kit's cparasitic). Its
-subcircuit channel_open leaves every loop-break pair open for the stability testbench, and channel
-joins them.
+circuits/channel.spice wires the cells with estimated loads for the routing between them (the kit's
+cparasitic); the vga's own wiring comes with its extracted netlist. Its subcircuit channel_open
+leaves every loop-break pair open for the stability testbench, and channel joins them.
+
+## Layout
+
+The vga is drawn by layout/vga.tcl, a Magic script that places the kit's device generators
+(sg13g2::sg13_lv_nmos, sg13_lv_pmos, rsil and cap_cmim) and wires them by hand in Metal1 to
+Metal4, with the capacitor plates on Metal5 and TopMetal1. The cell measures about 151 x 208 um
+(31370 um2 from the LVS extraction). From the bottom up it holds the degeneration resistor and the
+gain shunts, the tails, the input pair, the PMOS loads, the load resistors, and the CMFB amplifier
+with its capacitors.
+
+| group | matching |
+|---|---|
+| tails and bias diode | two rows of 10 um units, ABBA in one row and BAAB in the other (common centroid), the bias diode in the middle, dummies at the row ends |
+| input pair | one row of 16 units ABBAABBA ABBAABBA, dummies at both ends |
+| PMOS loads | one row ABBAABBA with dummies, in one n-well with its own tap ring |
+| gain shunts | between an S1 rail below and an S2 rail above, gates on one VC rail |
+| degeneration rsil | 20 equal 43 um segments in one chain from S1 at the left end to S2 at the right end |
+| load rsil | 32 equal 38.125 um segments, ABBA order, the two chains meeting at the centre tap |
+| CMFB pair | ABBA of single 10/8 um fingers with dummies; the fold sources mirrored about the centre of one diffusion of twelve fingers |
+
+Every group sits in its own substrate or n-well tap ring, and every port is labelled on metal in
+the top cell. The resistor arrays are drawn without the generator's guard ring, which sits closer
+to its EXTBlock than the kit's rules allow, and get a ring of their own instead.
+
+![vga layout](doc/plots/vga_layout.png)
 
 ## Testbenches
 
 The testbenches in benches/ are plain ngspice decks that drive the channel through
 benches/fixture.spice: 100 ohm per input side, VREF through 1 kohm, IBIAS from a current source,
-2 pF on each output and 10 pF on ATEST. The measurements they need (amplitude over whole cycles,
+2 pF on each output and 10 pF on ATEST. The startup testbench takes the same pin impedances from
+benches/pins.spice and ramps its own supplies. The measurements they need (amplitude over whole cycles,
 settling time, Tian loop gain, the AGC envelope transfer) are in the Python package ravagc, with
 its tests in tests/.
 
 | testbench | method | figures |
 |---|---|---|
 | function | transient at 80 mVpp, TEST left open | out_db |
-| startup | 10 us supply ramp from all nodes at 0 V, amplitude 40 us later | out_db |
+| startup | VDD, IBIAS and VREF ramp together over 10 us from all nodes at 0 V, TEST open, amplitude 40 us later | out_db |
 | regulation | transient with the input stepped through 20, 40, 80, 160 and 320 mVpp | low_db, high_db |
 | gain_range | test mode, gain at 1 MHz over 41 forced VC values | range_db, max_db, min_db, slope_ratio |
 | bandwidth, flatness | test mode at VFORCE = VDD, AC | f3db_mhz; droop_db, corner_khz |
-| settling | 20 dB steps 20 to 200, 200 to 20, 32 to 320 and 320 to 32 mVpp at zero crossings | up_us, down_us |
+| settling | 20 dB steps 20 to 200, 200 to 20, 32 to 320 and 320 to 32 mVpp at zero crossings; the envelope is read peak by peak and the band entry interpolated | up_us, down_us |
 | offset | test mode at maximum gain, no signal, 30 mismatch seeds | out_mv |
 | supply | transient at 80 mVpp, mean VDD current over whole cycles | idd_ma |
 | noise | .noise at maximum gain, input-referred at 1 MHz | input_nv |
@@ -164,6 +195,13 @@ its tests in tests/.
 | atest | test mode at two output amplitudes | track_mv, peak_error_mv |
 | test_exit | TEST falls with VFORCE at 0.55 VDD | step_db |
 | dc_step | 5 mV differential DC step at the input, maximum gain | residual_mv |
+| vga_gain (signoff/vga.toml) | one drawn vga cell driven through 1 kohm and loaded by a second, AC at VC = VDD and VC = 0 | gain_db, f3db_mhz, gain_min_db |
 
-Two planted faults check that the testbenches catch real slips: tests/faults holds each as a patch
-that signoff applies to a copy.
+Three planted faults check that the checks catch real slips; tests/faults holds each as a patch
+that signoff applies to a copy, and tests/faults/make_patches.sh writes them.
+
+| fault | slip | caught by |
+|---|---|---|
+| servo_sign | the servo's integrator resistors crossed | row servo_recovery |
+| shunt_length | the last gain shunt sized 1.3 um long for 0.13 um, in the schematic and the layout script | row slope_ratio |
+| degeneration_open | the degeneration resistor's bridge loop in the layout script one bridge short | LVS of signoff/vga.toml |
