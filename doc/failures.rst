@@ -231,8 +231,8 @@ Testbenches and measurements
   levels are now 3 and 6 mVpp, which keep the output under about 215 mVpp at every corner.
 - The startup testbench drove VREF and IBIAS at full value from t = 0 while VDD ramped. All three
   now ramp together over 10 us, with TEST open.
-- The row atest_peak (ATEST within 5 mV of the output peak in test mode) was met with the first
-  detector (1.0 to 2.3 mV) and is missed with the present one (4.2 to 6.3 mV), whose error of about
-  5 mV is deliberate and taken off the setpoint by the VCM divider. ATEST still tracks VENV within
-  2 uV. The row stays on the pending list with that figure until its bound is set against the
-  designed detector error.
+- The row atest_peak (ATEST within 5 mV of the output peak in test mode) read 1.0 to 2.3 mV with
+  the first detector. The present detector's error of about 4.5 mV is deliberate and taken off the
+  setpoint by the VCM divider. With it the row read 4.2 to 4.9 mV at ss_cold, ss_hot and ff_hot,
+  and 5.07 and 6.34 mV at tt and ff_cold, the two corners of highest gain, where the second
+  testbench level ran into the fast discharge (see the atest levels above). The bound stays 5 mV.
