@@ -34,6 +34,7 @@ signoff: $(VENV)/ready layout
 	done; exit $$status
 
 # Drawn cells, from their Magic scripts
+PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
