@@ -37,13 +37,18 @@ signoff: $(VENV)/ready layout
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+EXTRACTED := $(LAYOUTS:.gds=.extracted.spice)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(EXTRACTED)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+# The simulated netlist of each drawn cell; the extraction needs only python3's standard library.
+build/layout/%.extracted.spice: build/layout/%.gds circuits/%.spice ravagc/extraction.py
+	python3 -m ravagc.extraction $< circuits/$*.spice $@
 
 layout-plot: $(VENV)/ready build/layout/vga.gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} -m ravagc.layout_plot \
