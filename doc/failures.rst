@@ -58,6 +58,18 @@ the LVS match through `signoff extract`.
   3 in the schematic). The hops are in Metal3.
 - The Metal2 pads that the rsil generator draws on a 0.5 um segment are under the minimum area
   where nothing else joins them. Each pad of the degeneration resistor gets a 0.36 x 0.42 um pad.
+- With the kit's own extraction every gate finger is a device and every coupling down to a few
+  attofarads a capacitor (205 devices and 615 capacitors), and the function testbench at tt took
+  233 s against 57 s on the schematic, which would have put CI far past its time. Merging like
+  fingers alone gave 188 s, and leaving out the couplings under 0.5 fF (3% of the wiring
+  capacitance) alone gave 100 s; most of the cost is the tiny couplings on the inner nodes of the
+  resistor chains. The vga is now simulated from the project's own extraction (ravagc.extraction),
+  Magic's flat netlist with like fingers as one instance with m and the couplings under 0.5 fF
+  moved to VSS at both ends: 86 s against 68 s on the schematic in the same conditions, with the
+  cell's gain and bandwidth within 0.1% of the kit's extraction.
+- Merging fingers as one device with ng and summed junction areas took 15% off a drain's
+  capacitance, because the model then reads the areas differently, and the cell's bandwidth rose
+  from 94 to 121 MHz. Fingers alike in nets, size and junctions are merged with m instead.
 - The first placement of the CMFB's second PMOS row overlapped the n-tap ring, which the deck
   reported as some 400 contact, implant and buried-layer errors. The row moved up by 1.5 um.
 

@@ -168,6 +168,13 @@ Every group sits in its own substrate or n-well tap ring, and every port is labe
 the top cell. The resistor arrays are drawn without the generator's guard ring, which sits closer
 to its EXTBlock than the kit's rules allow, and get a ring of their own instead.
 
+The benches simulate the vga from build/layout/vga.extracted.spice, which `make layout` writes with
+python3 -m ravagc.extraction: Magic's flat extraction of the GDS, with gate fingers that are alike
+in nets, size and junctions written as one instance with m, and every coupling under 0.5 fF moved
+to VSS at both of its nodes. With every finger and every attofarad coupling the channel transients
+ran about four times slower; this netlist gives the cell's gain and bandwidth within 0.1% of the
+full one. signoff checks that it matches the schematic and holds Magic's capacitance.
+
 ![vga layout](doc/plots/vga_layout.png)
 
 ## Testbenches
