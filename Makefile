@@ -16,7 +16,7 @@ export PIP_NO_CACHE_DIR := 1
 .PHONY: main test pytest signoff pending layout layout-plot blocks mismatch-regulation crossed-corners \
   mismatch-records clean
 
-main: $(VENV)/ready
+main: $(VENV)/ready layout
 	$(SIM) function --corner tt
 	$(SIM) regulation --corner tt
 	$(SIM) gain_range --corner tt
