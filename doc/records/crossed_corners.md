@@ -36,30 +36,30 @@ A need is the specification's limit where it gives one, else the worst-corner ta
 | corner | vga1_cmfb_pm_deg (deg) | vga2_cmfb_pm_deg (deg) |
 |---|---|---|
 | need | >= 60 | >= 60 |
-| tt | 77.04 | 74.67 |
-| ss_hivdd_cold_bcs | 75.24 | 72.76 |
-| ff_lovdd_hot_wcs | 78.43 | 76.33 |
-| sf_lovdd_cold | 74.73 | 72.53 |
-| sf_lovdd_hot | 78.53 | 76.38 |
-| fs_lovdd_cold | 74.62 | 72.21 |
-| fs_lovdd_hot | 78.26 | 75.98 |
-| ss_lovdd_cold_bcs | 75.17 | 72.8 |
-| ff_hivdd_hot_wcs | 78.76 | 76.54 |
+| tt | 77.05 | 74.68 |
+| ss_hivdd_cold_bcs | 75.27 | 72.78 |
+| ff_lovdd_hot_wcs | 78.44 | 76.34 |
+| sf_lovdd_cold | 74.75 | 72.55 |
+| sf_lovdd_hot | 78.55 | 76.4 |
+| fs_lovdd_cold | 74.61 | 72.21 |
+| fs_lovdd_hot | 78.27 | 75.98 |
+| ss_lovdd_cold_bcs | 75.2 | 72.84 |
+| ff_hivdd_hot_wcs | 78.77 | 76.55 |
 
 ### vga_idd
 
 | corner | idd_ua (uA) | vga2_cm_mv (mV) |
 |---|---|---|
 | need | none | none |
-| tt | 331.5 | 0.02632 |
-| ss_hivdd_cold_bcs | 317.9 | 0.03921 |
-| ff_lovdd_hot_wcs | 342.5 | -0.002596 |
-| sf_lovdd_cold | 322.2 | 0.01167 |
-| sf_lovdd_hot | 332.7 | 0.02694 |
-| fs_lovdd_cold | 330.9 | 0.005497 |
-| fs_lovdd_hot | 339.2 | 0.008255 |
-| ss_lovdd_cold_bcs | 317.7 | 0.003912 |
-| ff_hivdd_hot_wcs | 342.6 | 0.04313 |
+| tt | 331.5 | 0.02036 |
+| ss_hivdd_cold_bcs | 317.9 | 0.03297 |
+| ff_lovdd_hot_wcs | 342.5 | -0.01095 |
+| sf_lovdd_cold | 322.2 | 0.006436 |
+| sf_lovdd_hot | 332.7 | 0.01347 |
+| fs_lovdd_cold | 330.9 | 0.002667 |
+| fs_lovdd_hot | 339.2 | -0.00238 |
+| ss_lovdd_cold_bcs | 317.7 | -0.004094 |
+| ff_hivdd_hot_wcs | 342.6 | 0.03447 |
 
 ## Peak detector
 
@@ -164,21 +164,21 @@ Channel testbenches ran at fs_lovdd_hot and ff_lovdd_hot_wcs.
 | corner | up_us (us) | down_us (us) |
 |---|---|---|
 | need | <= 10 | <= 10 |
-| fs_lovdd_hot | 1.175 | 2.757 |
-| ff_lovdd_hot_wcs | 3.577 | 2.712 |
+| fs_lovdd_hot | 1.175 | 2.748 |
+| ff_lovdd_hot_wcs | 3.521 | 2.692 |
 
 ### regulation
 
 | corner | low_db (dB) | high_db (dB) |
 |---|---|---|
 | need | >= -1 and <= 1 | >= -1 and <= 1 |
-| fs_lovdd_hot | -0.07955 | 0.1482 |
-| ff_lovdd_hot_wcs | -0.009176 | 0.1659 |
+| fs_lovdd_hot | -0.06973 | 0.1579 |
+| ff_lovdd_hot_wcs | 0.0121 | 0.1846 |
 
 ### agc_loop
 
 | corner | pm_deg (deg) | crossover_khz (kHz) |
 |---|---|---|
 | need | >= 45 | <= 250 |
-| fs_lovdd_hot | 73.84 | 146 |
-| ff_lovdd_hot_wcs | 72.93 | 151.4 |
+| fs_lovdd_hot | 73.86 | 146.2 |
+| ff_lovdd_hot_wcs | 72.97 | 151.8 |
