@@ -176,6 +176,14 @@ Loop filter
 - The hold's output PMOS leaked 5 nA into VC at ff_hot with its gate at VDD, 0.4 mV of setpoint. A
   series switch that opens only while armed leaves 0.9 nA.
 
+- The loop filter's DC gain at VC = 1.0 V is 14 to 29 dB wherever VDD is 1.08 V: at ss_cold and
+  ss_hot and at the six low-supply crossings of the crossed-corner record, against the plan's
+  50 dB over the VC range. 80 mV from the rail the output mirror leaves saturation. Over VC = 0.5
+  to 0.9 V it keeps 46 to 56 dB at those corners. This is a miss of the plan's budget, not of a
+  specification row: the regulation testbench at ff_lovdd_hot_wcs and fs_lovdd_hot, the two
+  crossings with the lowest gain, reads -0.07 to +0.18 dB, and the locked ss corners -0.07 to
+  +0.13 dB. It is not mended.
+
 Servo
 -----
 
