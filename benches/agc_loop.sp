@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn)
-tran 5n 130u 0 5n
+tran 10n 130u 0 10n
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata out.txt vout vin

@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(atest) v(xdut.env)
-tran 5n 40u 0 5n
+tran 10n 40u 0 10n
 let outp = v(outp)
 let outn = v(outn)
 let atest = v(atest)

@@ -25,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 5n 90u 0 5n
+tran 10n 90u 0 10n
 let vout = v(outp) - v(outn)
 wrdata out.txt vout
 .endc

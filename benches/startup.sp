@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 5n 50u 0 5n uic
+tran 10n 50u 0 10n uic
 let vout = v(outp) - v(outn)
 wrdata out.txt vout
 .endc

@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) i(vdd)
-tran 5n 30u 0 5n
+tran 10n 30u 0 10n
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)
 wrdata out.txt vout idd

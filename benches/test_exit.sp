@@ -32,7 +32,7 @@ let negative = -amplitude
 alter @vsp[sin] = [ 0.75 $&amplitude 1meg ]
 alter @vsn[sin] = [ 0.75 $&negative 1meg ]
 save v(xdut.xcore.vc)
-tran 5n 22u 0 5n
+tran 10n 22u 0 10n
 meas tran vc_before avg v(xdut.xcore.vc) from=19u to=20u
 meas tran vc_after avg v(xdut.xcore.vc) from=20.2u to=20.7u
 let vc_step_mv = (vc_after - vc_before) * 1e3

@@ -72,6 +72,13 @@ the LVS match through `signoff extract`.
   from 94 to 121 MHz. Fingers alike in nets, size and junctions are merged with m instead.
 - The first placement of the CMFB's second PMOS row overlapped the n-tap ring, which the deck
   reported as some 400 contact, implant and buried-layer errors. The row moved up by 1.5 um.
+- The planted fault that lengthens the last shunt to 1.3 um had been written against shunts placed
+  at fixed centres. In the patched layout the longer shunt reached into its substrate ring, so its
+  S2 strip met VSS and missed the S2 rail, and the channel could not be simulated on a layout that
+  no longer matched its schematic: CI reported the fault as not caught. The shunts are now placed
+  right to left from shunt_1 by their drawn width, 1 um apart, and their rails and ring follow
+  the leftmost one. Patched, the cell is DRC clean and matches LVS, and gain_range at tt reads a
+  slope ratio of 2.18 (limit 2) against 1.39 unpatched.
 
 Peak detector
 -------------
@@ -256,3 +263,12 @@ Testbenches and measurements
   setpoint by the VCM divider. With it the row read 4.2 to 4.9 mV at ss_cold, ss_hot and ff_hot,
   and 5.07 and 6.34 mV at tt and ff_cold, the two corners of highest gain, where the second
   testbench level ran into the fast discharge (see the atest levels above). The bound stays 5 mV.
+- The first CI run with the extracted vga took 3208 s on 8 cores, against an aim of 30 minutes and
+  150 CPU-minutes. Most of it is the transient testbenches, whose 5 ns maximum step held the
+  simulator to 200 points per 1 MHz cycle, and the 30 mismatch seeds of the function, settling
+  and offset testbenches at tt. At 10 ns, runs at tt (extracted vga) read: function out_db
+  0.0048 against 0.0007 dB, settling up 3.047 against 3.058 us and down 4.516 against 4.521 us,
+  regulation 0.0127 against 0.0090 dB at 80 mVpp, in 58% of the time. The transient testbenches
+  now step at most 10 ns. The 41 operating points of gain_range all reached convergence only by
+  the transient fallback, after failed gmin and source stepping; that testbench now goes to the
+  fallback directly, with the same figures in 221 s against 391 s.

@@ -301,14 +301,20 @@ ring psd -20.05 [expr {$rl_y - 20.65}] 20.05 [expr {$rl_y + 20.65}]
 # Metal2 rail. The short devices are too narrow for a riser between strips, so each gate
 # bar gets a Metal1 stub straight up.
 set shunt_y -14.0
+# Placed right to left from shunt_1, each 1 um clear of the next, so that a change of
+# length moves the shorter shunts and their rails and ring with it.
 set shunts {
-    shunt_4 0.13 6 1 -2.0
-    shunt_3 0.35 1 1 0.0
-    shunt_2 1 2 1 2.2
-    shunt_1 8 6 2 13.0
+    shunt_1 8 6 2
+    shunt_2 1 2 1
+    shunt_3 0.35 1 1
+    shunt_4 0.13 6 1
 }
-foreach {name l w nf x} $shunts {
-    mos $name sg13_lv_nmos $w $l $nf $x $shunt_y {botc 0}
+set edge 21.53
+foreach {name l w nf} $shunts {
+    # the generator's device is nf strip pitches plus 0.3 um wide
+    set half [expr {($nf * ($l + 0.38) + 0.3) / 2.0}]
+    mos $name sg13_lv_nmos $w $l $nf [expr {$edge - $half}] $shunt_y {botc 0}
+    set edge [expr {$edge - 2.0 * $half - 1.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [strip $name $k]
         rect via2 [expr {$sx - 0.1}] [expr {$shunt_y - 0.1}] [expr {$sx + 0.1}] [expr {$shunt_y + 0.1}]
@@ -323,10 +329,13 @@ foreach {name l w nf x} $shunts {
     rect m1 [expr {$fx - 0.11}] [expr {$top - 0.1}] [expr {$fx + 0.11}] -9.84
     rect via1 [expr {$fx - 0.1}] -10.1 [expr {$fx + 0.1}] -9.9
 }
-hwire m2 -10.0 -2.0 40.0 0.3
-hwire m3 -19.0 -2.0 21.5 0.5
-hwire m3 -9.0 -2.0 21.5 0.5
-ring psd -3.6 -18.3 22.8 -7.9
+# the rails start at the left-hand strip of the last (leftmost) shunt
+set left [strip shunt_4 0]
+hwire m2 -10.0 [finger shunt_4 0] 40.0 0.3
+hwire m3 -19.0 $left 21.5 0.5
+hwire m3 -9.0 $left 21.5 0.5
+set shunt_ring [expr {$edge + 1.0 - 1.2}]
+ring psd $shunt_ring -18.3 22.8 -7.9
 
 # ---------------------------------------------------------------- degeneration resistor
 # 20 segments in one chain from S1 at the left to S2 at the right, both ends at the bottom
@@ -389,8 +398,8 @@ via3 22.0 49.2
 # supplies and bias
 vwire m4 -49.0 -13.0 96.0 0.8
 foreach y {-13.0 3.0 14.6 71.0 96.0} { via3 -49.0 $y }
-hwire m3 -13.0 -49.0 -3.25 0.5
-stack13 -3.25 -13.0
+hwire m3 -13.0 -49.0 [expr {$shunt_ring + 0.35}] 0.5
+stack13 [expr {$shunt_ring + 0.35}] -13.0
 stack13 [expr {$rd_x - 7.6}] -13.0
 hwire m3 71.0 -49.0 -19.7 0.5
 stack13 -19.7 71.0

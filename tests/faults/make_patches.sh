@@ -25,7 +25,7 @@ mk circuits/vga.spice 's/^\(XMS4 S1 VC S2 VSS sg13_lv_nmos w=[0-9.]*u\) l=0.13u/
 (1.3 um for 0.13 um) in the schematic and in the layout script, which lowers
 the top of the gain curve and leaves its slope uneven over the regulated span.
 Written by tests/faults/make_patches.sh.' "$both"
-mk layout/vga.tcl 's/^    shunt_4 0.13 6 1 -2.0$/    shunt_4 1.3 6 1 -2.0/' '' "$original.layout"
+mk layout/vga.tcl 's/^    shunt_4 0.13 6 1$/    shunt_4 1.3 6 1/' '' "$original.layout"
 { cat "$both"; tail -n +3 "$original.layout"; } > tests/faults/shunt_length.patch
 rm -f "$original.layout"
 
