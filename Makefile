@@ -17,7 +17,7 @@ export PIP_NO_CACHE_DIR := 1
   mismatch-records clean
 
 main: $(VENV)/ready layout
-	$(SIM) function --corner tt
+	$(SIM) function --corner tt --samples 0
 	$(SIM) regulation --corner tt
 	$(SIM) gain_range --corner tt
 	$(PYTHON) -m ravagc.plots build/signoff doc/plots

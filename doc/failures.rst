@@ -190,6 +190,20 @@ Loop filter
   specification row: the regulation testbench at ff_lovdd_hot_wcs and fs_lovdd_hot, the two
   crossings with the lowest gain, reads -0.07 to +0.18 dB, and the locked ss corners -0.07 to
   +0.13 dB. It is not mended.
+- The mismatch record at ss_cold (Mismatch at the slow and fast corners) reads the settling after
+  a step down beyond 10 us in 3 of the 30 seeds: 14.0, 13.2 and 10.3 us (seeds 16, 23, 25),
+  against 2.7 to 8.3 us at ff_hot. Seed 16, rerun with VC and VENV saved, falls into a relaxation
+  cycle of about 3 us after the 200 to 20 mVpp step: VENV - VREF swings between about -20 and
+  +25 mV, past both boost onsets. The up boost lifts VC by about 80 mV in 0.8 us, the output
+  overshoots and the detector charges within a cycle, so the down boost pulls VC back down; the
+  detector then releases at only about 16 mV/us, the down boost stays on after the output is
+  already too small, and VENV falls until the up boost starts again. The seed's output offset,
+  which changes with the gain until the servo removes it, makes one polarity's peaks the larger and
+  feeds the cycle, which dies out with the offset after about 12 us. The nominal ss_cold run shows
+  one such bounce. The specification's mismatch rows are made at tt, where the same seeds are
+  held by the row settling_mismatch; this is not mended yet. A cure has to stop the down boost
+  short of the detector's slow release (for example only while the fast discharge is active) or
+  give the boosts hysteresis, and must keep the step-up recovery of the floor hold.
 
 Servo
 -----

@@ -168,7 +168,8 @@ def render(command, corners, results, samples):
         "The function testbench (settled output at 80 mVpp, dB relative to 200 mVpp) and the settling "
         "testbench (worst time to come within 1.5 dB of 200 mVpp after the 20 dB steps up and down) "
         f"ran over the {samples} fixed mismatch seeds at each corner below, with the nominal run "
-        "beside them. Every figure is a schematic figure from ngspice with the kit's devices. The "
+        "beside them. Every figure is from ngspice with the kit's devices: the vga is its extracted "
+        "layout, as signoff/ravagc.toml gives it, and every other cell its schematic. The "
         "bounds are the specification's regulation and settling limits. A seed that gave no figure is "
         "marked FAILED, with its reason in the list under its table.",
     ]

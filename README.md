@@ -159,7 +159,7 @@ with its capacitors.
 | tails and bias diode | two rows of 10 um units, ABBA in one row and BAAB in the other (common centroid), the bias diode in the middle, dummies at the row ends |
 | input pair | one row of 16 units ABBAABBA ABBAABBA, dummies at both ends |
 | PMOS loads | one row ABBAABBA with dummies, in one n-well with its own tap ring |
-| gain shunts | between an S1 rail below and an S2 rail above, gates on one VC rail |
+| gain shunts | side by side, placed from their drawn widths, between an S1 rail below and an S2 rail above, gates on one VC rail |
 | degeneration rsil | 20 equal 43 um segments in one chain from S1 at the left end to S2 at the right end |
 | load rsil | 32 equal 38.125 um segments, ABBA order, the two chains meeting at the centre tap |
 | CMFB pair | ABBA of single 10/8 um fingers with dummies; the fold sources mirrored about the centre of one diffusion of twelve fingers |
@@ -184,7 +184,9 @@ benches/fixture.spice: 100 ohm per input side, VREF through 1 kohm, IBIAS from a
 2 pF on each output and 10 pF on ATEST. The startup testbench takes the same pin impedances from
 benches/pins.spice and ramps its own supplies. The measurements they need (amplitude over whole cycles,
 settling time, Tian loop gain, the AGC envelope transfer) are in the Python package ravagc, with
-its tests in tests/.
+its tests in tests/. The transients step at most 10 ns, 100 points in a 1 MHz cycle; against 5 ns
+they moved the figures at tt by at most 0.011 us and 0.004 dB (Design failures, section
+Testbenches and measurements).
 
 | testbench | method | figures |
 |---|---|---|
