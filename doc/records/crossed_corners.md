@@ -164,21 +164,21 @@ Channel testbenches ran at fs_lovdd_hot and ff_lovdd_hot_wcs.
 | corner | up_us (us) | down_us (us) |
 |---|---|---|
 | need | <= 10 | <= 10 |
-| fs_lovdd_hot | 1.175 | 2.748 |
-| ff_lovdd_hot_wcs | 3.521 | 2.692 |
+| fs_lovdd_hot | 1.178 | 2.747 |
+| ff_lovdd_hot_wcs | 3.52 | 2.693 |
 
 ### regulation
 
 | corner | low_db (dB) | high_db (dB) |
 |---|---|---|
 | need | >= -1 and <= 1 | >= -1 and <= 1 |
-| fs_lovdd_hot | -0.06973 | 0.1579 |
-| ff_lovdd_hot_wcs | 0.0121 | 0.1846 |
+| fs_lovdd_hot | -0.07281 | 0.1537 |
+| ff_lovdd_hot_wcs | 0.01048 | 0.1836 |
 
 ### agc_loop
 
 | corner | pm_deg (deg) | crossover_khz (kHz) |
 |---|---|---|
 | need | >= 45 | <= 250 |
-| fs_lovdd_hot | 73.86 | 146.2 |
-| ff_lovdd_hot_wcs | 72.97 | 151.8 |
+| fs_lovdd_hot | 73.96 | 145.8 |
+| ff_lovdd_hot_wcs | 73.04 | 151.5 |
