@@ -13,11 +13,6 @@ vforce vforce_src 0 0
 xdut inp inn outp outn vref ibias test vforce atest vdd 0 channel
 
 .option method=gear reltol=1e-4
-* Each of the 41 operating points below converges only by ngspice's transient fallback
-* (all 41 in the run log at tt); skipping the direct, gmin and source
-* stepping attempts that fail before it halves the bench's time and leaves its figures
-* unchanged (range 38.723 dB, slope ratio 1.3892 at tt, either way).
-.option noopiter gminsteps=0 srcsteps=0
 .control
 set num_threads=1
 set wr_singlescale

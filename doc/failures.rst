@@ -72,6 +72,14 @@ the LVS match through `signoff extract`.
   from 94 to 121 MHz. Fingers alike in nets, size and junctions are merged with m instead.
 - The first placement of the CMFB's second PMOS row overlapped the n-tap ring, which the deck
   reported as some 400 contact, implant and buried-layer errors. The row moved up by 1.5 um.
+- Magic gives each resistor's body a node of its own that carries the body's capacitance (about
+  4 fF to the substrate for each load segment, and 2.8 fF between neighbours) but touches no
+  device in the SPICE netlist. In the project's extraction those 52 nodes floated: the body
+  capacitance loaded nothing, and the DC matrix was singular ("check node
+  xvga1.a_n1398_10387_"), so no operating point of the channel converged without the transient
+  fallback. The extraction now reads each resistor's body from Magic's .ext file and splits its
+  capacitance in halves onto the resistor's two ends, and fails on any node that touches only
+  capacitors. The channel's operating point converges by gmin stepping again, in about 3 s.
 - The planted fault that lengthens the last shunt to 1.3 um had been written against shunts placed
   at fixed centres. In the patched layout the longer shunt reached into its substrate ring, so its
   S2 strip met VSS and missed the S2 rail, and the channel could not be simulated on a layout that
@@ -283,6 +291,7 @@ Testbenches and measurements
   and offset testbenches at tt. At 10 ns, runs at tt (extracted vga) read: function out_db
   0.0048 against 0.0007 dB, settling up 3.047 against 3.058 us and down 4.516 against 4.521 us,
   regulation 0.0127 against 0.0090 dB at 80 mVpp, in 58% of the time. The transient testbenches
-  now step at most 10 ns. The 41 operating points of gain_range all reached convergence only by
-  the transient fallback, after failed gmin and source stepping; that testbench now goes to the
-  fallback directly, with the same figures in 221 s against 391 s.
+  now step at most 10 ns. Every operating point of the channel then converged only by ngspice's
+  transient fallback, after failed gmin and source stepping, which cost about 5 s for each of the
+  41 points of gain_range (391 s at tt); the cause was a floating node of the extraction (see VGA
+  layout).

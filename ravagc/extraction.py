@@ -6,7 +6,14 @@ Magic writes every gate finger as a device of its own and every coupling it find
 attofarads. The channel benches then run about four times slower than on the schematic, mostly
 because of the tiny couplings on the resistor segments' inner nodes. Here the fingers that share
 their four nets, size and junctions become one instance with m, and each coupling under
-COUPLING_FLOOR moves to VSS at both of its nodes, so no node loses capacitance. Devices with every terminal on one net (the shorted dummies) are left out.
+COUPLING_FLOOR moves to VSS at both of its nodes, so no node loses capacitance. Devices with every
+terminal on one net (the shorted dummies) are left out.
+
+Magic gives each resistor's body a node of its own, which carries the body's capacitance and
+touches no device in the SPICE netlist: left as it is, that capacitance loads nothing and the
+node has no DC path, so no operating point converges without ngspice's transient fallback. The
+body's capacitance is split here in halves onto the resistor's two ends (couplings between two
+bodies in quarters), and a node that still touches nothing but capacitors is an error.
 Only the standard library is used, so the layout can be rebuilt without the project's venv.
 """
 
@@ -103,6 +110,47 @@ def read_extraction(text, cell):
     return devices, capacitors
 
 
+def resistor_bodies(ext_text):
+    """Body node of each resistor in Magic's .ext file, with the resistor's two ends: {body: (a, b)}.
+
+    A resistor is a line 'device rsubckt MODEL x1 y1 x2 y2 params "substrate" "body" ... "end a"
+    ... "end b" ...'; its quoted names are the substrate, the body and the two ends.
+    """
+    bodies = {}
+    for line in ext_text.splitlines():
+        words = line.split()
+        if len(words) < 3 or words[0] != "device" or words[1] != "rsubckt":
+            continue
+        names = re.findall(r'"([^"]*)"', line)
+        if len(names) != 4:
+            raise ExtractionError(f"resistor with {len(names)} named terminals in the .ext: {line}")
+        _, body, end_a, end_b = (node(name) for name in names)
+        if body in (end_a, end_b):
+            raise ExtractionError(f"resistor whose body is one of its ends: {line}")
+        bodies[body] = (end_a, end_b)
+    return bodies
+
+
+def move_body_capacitance(capacitors, bodies):
+    """Each capacitor on a resistor body, split in halves onto the resistor's two ends."""
+    moved = []
+    for a, b, farads in capacitors:
+        ends_a = bodies.get(a, (a,))
+        ends_b = bodies.get(b, (b,))
+        share = farads / (len(ends_a) * len(ends_b))
+        moved += [(end_a, end_b, share) for end_a in ends_a for end_b in ends_b]
+    return moved
+
+
+def check_connected(devices, capacitors, ports):
+    """Every node that a capacitor touches must touch a device or be a port."""
+    on_devices = {name for nodes, _, _ in devices for name in nodes} | set(ports)
+    floating = sorted({name for a, b, _ in capacitors for name in (a, b)} - on_devices)
+    if floating:
+        raise ExtractionError(f"nodes with only capacitors on them: {' '.join(floating[:8])}"
+                              + (f" and {len(floating) - 8} more" if len(floating) > 8 else ""))
+
+
 def merge_fingers(devices):
     """One MOS instance with m for each set of fingers alike in nets, size and junctions; others as they are.
 
@@ -164,7 +212,8 @@ def write_netlist(cell, ports, devices, capacitors):
     if missing:
         raise ExtractionError(f"ports with nothing on them in the extraction: {' '.join(missing)}")
     lines = [f"* {cell}, extracted by the project (python3 -m ravagc.extraction): Magic's flat extraction with",
-             f"* parallel fingers merged and couplings under {COUPLING_FLOOR * 1e15:g} fF moved to {GROUND}",
+             f"* parallel fingers merged, resistor body capacitance on the resistor ends and couplings under",
+             f"* {COUPLING_FLOOR * 1e15:g} fF moved to {GROUND}",
              f".subckt {cell} {' '.join(ports)}"]
     for number_, (nodes, model, params) in enumerate(devices):
         values = " ".join(f"{key}={value}" for key, value in params.items())
@@ -184,9 +233,10 @@ def run_magic(gds, cell, folder):
                             capture_output=True, text=True, timeout=600)
     (Path(folder) / "extract.log").write_text(result.stdout + result.stderr)
     netlist = Path(folder) / f"{cell}_flat.spice"
-    if result.returncode != 0 or not netlist.is_file():
+    ext = Path(folder) / f"{cell}_flat.ext"
+    if result.returncode != 0 or not netlist.is_file() or not ext.is_file():
         raise ExtractionError(f"Magic's extraction failed; see {Path(folder) / 'extract.log'}")
-    return netlist.read_text()
+    return netlist.read_text(), ext.read_text()
 
 
 def main(argv):
@@ -201,7 +251,10 @@ def main(argv):
         ports = schematic_ports(schematic, cell)
         folder = out.parent / f"{cell}.extract"
         folder.mkdir(parents=True, exist_ok=True)
-        devices, capacitors = read_extraction(run_magic(gds, cell, folder), cell)
+        netlist, ext = run_magic(gds, cell, folder)
+        devices, capacitors = read_extraction(netlist, cell)
+        capacitors = move_body_capacitance(capacitors, resistor_bodies(ext))
+        check_connected(devices, capacitors, ports)
         text = write_netlist(cell, ports, merge_fingers(devices), reduce_capacitors(capacitors))
     except (ExtractionError, OSError, subprocess.TimeoutExpired) as error:
         print(f"extraction failed: {error}", file=sys.stderr)

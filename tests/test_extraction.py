@@ -1,7 +1,7 @@
 import pytest
 
-from ravagc.extraction import (ExtractionError, merge_fingers, number, read_extraction,
-                               reduce_capacitors, write_netlist)
+from ravagc.extraction import (ExtractionError, check_connected, merge_fingers, move_body_capacitance,
+                               number, read_extraction, reduce_capacitors, resistor_bodies, write_netlist)
 
 MAGIC = """* NGSPICE file created from vga_flat.ext - technology: ihp-sg13g2
 
@@ -86,3 +86,43 @@ def test_netlist_needs_every_port():
     assert "X0 OUTN INP S1 VSS sg13_lv_nmos w=8u l=0.5u m=2" in text
     with pytest.raises(ExtractionError):
         write_netlist("vga", ["INP", "OUTP"], devices, [])
+
+
+EXT = """tech ihp-sg13g2
+parameters rsil w=w l=l
+node "a_18_10387#" 267 3994 18 10387 nres 0 0 0 0
+device rsubckt rsil 18 10387 19 10388 w=200 l=7626 "VSS" "a_18_10387#" 0 0 "rl.R1_16" 200 14000,540 "rl.R2_15" 200 14000,540
+device rsubckt rsil -218 10387 -217 10388 w=200 l=7626 "VSS" "a_n218_10387#" 0 0 "rl.R1_12" 200 14000,540 "rl.R2_15" 200 14000,540
+device msubcircuit sg13_lv_nmos 0 0 1 1 "VSS" "INP" 0 0 "OUTN" 100 0 "rd.R2_0" 100 0
+"""
+
+
+def test_resistor_bodies_from_the_ext_file():
+    bodies = resistor_bodies(EXT)
+    assert bodies == {"a_18_10387_": ("rl_R1_16", "rl_R2_15"), "a_n218_10387_": ("rl_R1_12", "rl_R2_15")}
+    with pytest.raises(ExtractionError, match="named terminals"):
+        resistor_bodies('device rsubckt rsil 0 0 1 1 w=1 l=2 "VSS" "a_0_0#" "rl.R1_0"\n')
+
+
+def test_body_capacitance_goes_half_to_each_end():
+    bodies = resistor_bodies(EXT)
+    moved = reduce_capacitors(move_body_capacitance(
+        [("VSS", "a_18_10387_", 4e-15), ("a_18_10387_", "a_n218_10387_", 2.8e-15), ("OUTN", "VSS", 1e-15)], bodies))
+    caps = {(a, b): farads for a, b, farads in moved}
+    # 4 fF to VSS in halves; the 2.8 fF coupling in quarters between the four ends
+    assert caps[("VSS", "rl_R1_16")] == pytest.approx(2e-15)
+    assert caps[("VSS", "rl_R2_15")] == pytest.approx(2e-15)
+    assert caps[("rl_R1_12", "rl_R1_16")] == pytest.approx(0.7e-15)
+    assert caps[("rl_R1_12", "rl_R2_15")] == pytest.approx(0.7e-15)
+    assert caps[("rl_R1_16", "rl_R2_15")] == pytest.approx(0.7e-15)
+    assert caps[("OUTN", "VSS")] == pytest.approx(1e-15)
+    # the quarter between the shared end rl.R2_15 and itself is dropped
+    assert sum(caps.values()) == pytest.approx(4e-15 + 1e-15 + 3 * 0.7e-15)
+    assert not any("10387" in name for pair in caps for name in pair)
+
+
+def test_a_node_with_only_capacitors_fails():
+    devices, capacitors = read_extraction(MAGIC, "vga")
+    check_connected(devices, capacitors, ["OUTP"])
+    with pytest.raises(ExtractionError, match="a_18_10387_"):
+        check_connected(devices, capacitors + [("a_18_10387_", "VSS", 4e-15)], ["OUTP"])

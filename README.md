@@ -170,10 +170,13 @@ to its EXTBlock than the kit's rules allow, and get a ring of their own instead.
 
 The benches simulate the vga from build/layout/vga.extracted.spice, which `make layout` writes with
 python3 -m ravagc.extraction: Magic's flat extraction of the GDS, with gate fingers that are alike
-in nets, size and junctions written as one instance with m, and every coupling under 0.5 fF moved
-to VSS at both of its nodes. With every finger and every attofarad coupling the channel transients
-ran about four times slower; this netlist gives the cell's gain and bandwidth within 0.1% of the
-full one. signoff checks that it matches the schematic and holds Magic's capacitance.
+in nets, size and junctions written as one instance with m, each resistor body's capacitance split
+onto the resistor's two ends (Magic leaves it on a node of its own that touches no device), and
+every coupling under 0.5 fF moved to VSS at both of its nodes. With every finger and every
+attofarad coupling the channel transients ran about four times slower. signoff checks that the
+netlist matches the schematic and holds at least half of Magic's capacitance; it holds 97.5% (the
+rest is the share of a body's capacitance between the two ends of one resistor, or between ends
+that two segments share).
 
 ![vga layout](doc/plots/vga_layout.png)
 
