@@ -36,30 +36,30 @@ A need is the specification's limit where it gives one, else the worst-corner ta
 | corner | vga1_cmfb_pm_deg (deg) | vga2_cmfb_pm_deg (deg) |
 |---|---|---|
 | need | >= 60 | >= 60 |
-| tt | 77.05 | 74.68 |
-| ss_hivdd_cold_bcs | 75.27 | 72.78 |
-| ff_lovdd_hot_wcs | 78.44 | 76.34 |
-| sf_lovdd_cold | 74.75 | 72.55 |
-| sf_lovdd_hot | 78.55 | 76.4 |
-| fs_lovdd_cold | 74.61 | 72.21 |
-| fs_lovdd_hot | 78.27 | 75.98 |
-| ss_lovdd_cold_bcs | 75.2 | 72.84 |
-| ff_hivdd_hot_wcs | 78.77 | 76.55 |
+| tt | 76.93 | 74.55 |
+| ss_hivdd_cold_bcs | 75.12 | 72.64 |
+| ff_lovdd_hot_wcs | 78.32 | 76.22 |
+| sf_lovdd_cold | 74.62 | 72.42 |
+| sf_lovdd_hot | 78.42 | 76.26 |
+| fs_lovdd_cold | 74.5 | 72.09 |
+| fs_lovdd_hot | 78.14 | 75.85 |
+| ss_lovdd_cold_bcs | 75.05 | 72.68 |
+| ff_hivdd_hot_wcs | 78.65 | 76.43 |
 
 ### vga_idd
 
 | corner | idd_ua (uA) | vga2_cm_mv (mV) |
 |---|---|---|
 | need | none | none |
-| tt | 331.5 | 0.02036 |
-| ss_hivdd_cold_bcs | 317.9 | 0.03297 |
-| ff_lovdd_hot_wcs | 342.5 | -0.01095 |
-| sf_lovdd_cold | 322.2 | 0.006436 |
-| sf_lovdd_hot | 332.7 | 0.01347 |
-| fs_lovdd_cold | 330.9 | 0.002667 |
-| fs_lovdd_hot | 339.2 | -0.00238 |
-| ss_lovdd_cold_bcs | 317.7 | -0.004094 |
-| ff_hivdd_hot_wcs | 342.6 | 0.03447 |
+| tt | 331.5 | 0.02632 |
+| ss_hivdd_cold_bcs | 317.9 | 0.0392 |
+| ff_lovdd_hot_wcs | 342.5 | -0.002596 |
+| sf_lovdd_cold | 322.2 | 0.0114 |
+| sf_lovdd_hot | 332.7 | 0.02694 |
+| fs_lovdd_cold | 330.9 | 0.005496 |
+| fs_lovdd_hot | 339.2 | 0.008254 |
+| ss_lovdd_cold_bcs | 317.7 | 0.003912 |
+| ff_hivdd_hot_wcs | 342.6 | 0.04313 |
 
 ## Peak detector
 
@@ -164,21 +164,21 @@ Channel testbenches ran at fs_lovdd_hot and ff_lovdd_hot_wcs.
 | corner | up_us (us) | down_us (us) |
 |---|---|---|
 | need | <= 10 | <= 10 |
-| fs_lovdd_hot | 1.178 | 2.747 |
-| ff_lovdd_hot_wcs | 3.52 | 2.693 |
+| fs_lovdd_hot | 1.176 | 2.757 |
+| ff_lovdd_hot_wcs | 3.577 | 2.712 |
 
 ### regulation
 
 | corner | low_db (dB) | high_db (dB) |
 |---|---|---|
 | need | >= -1 and <= 1 | >= -1 and <= 1 |
-| fs_lovdd_hot | -0.07281 | 0.1537 |
-| ff_lovdd_hot_wcs | 0.01048 | 0.1836 |
+| fs_lovdd_hot | -0.08207 | 0.1442 |
+| ff_lovdd_hot_wcs | -0.01122 | 0.1652 |
 
 ### agc_loop
 
 | corner | pm_deg (deg) | crossover_khz (kHz) |
 |---|---|---|
 | need | >= 45 | <= 250 |
-| fs_lovdd_hot | 73.96 | 145.8 |
-| ff_lovdd_hot_wcs | 73.04 | 151.5 |
+| fs_lovdd_hot | 73.73 | 146.2 |
+| ff_lovdd_hot_wcs | 72.93 | 151.3 |
