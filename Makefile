@@ -67,7 +67,7 @@ blocks: $(VENV)/ready
 
 # Closed-loop settled amplitude at 80 mVpp over the 30 fixed mismatch seeds at tt.
 # Failures are recorded too; the file is committed with this target as its generator.
-mismatch-regulation: $(VENV)/ready
+mismatch-regulation: $(VENV)/ready layout
 	$(SIM) function --corner tt --samples 30 | tee build/mismatch_regulation.log
 	$(PYTHON) -m ravagc.record build/signoff/ravagc.sim.function/spec/values.csv \
 	  doc/records/mismatch_regulation.txt

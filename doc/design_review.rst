@@ -164,7 +164,8 @@ and a few short runs of single steps and operating points at tt, ss_cold and ff_
        about 0.8 us after the error falls back, until the sink mirror's overshoot has decayed. In
        regulation it carries no current.
      - Project row settling_up_mismatch over the 30 seeds at tt (reuses the settling runs); row
-       settling_up at every corner
+       settling_up at every corner. In the CI run of commit 12d0903 the seeds settle up in 2.56 to
+       3.70 us and the nominal tt in 3.06 us.
    * - C2
      - The settling figure was quantised to whole cycles and read early
      - A cycle's peak-to-peak leads a rising envelope, and the figure was the end of the last whole
@@ -180,7 +181,7 @@ and a few short runs of single steps and operating points at tt, ss_cold and ff_
      - minor
      - Levels of 3 and 6 mVpp keep the output under about 215 mVpp at every corner; the bound
        stays 5 mV
-     - Row atest_peak at every corner
+     - Row atest_peak at every corner: 3.62 to 4.43 mV in the CI run of commit 12d0903
    * - C4
      - Channel lengths over 10 um
      - The loop filter used L = 12 and 30 um and the peak detector 16 and 18.8 um, beyond the kit's

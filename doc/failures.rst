@@ -208,8 +208,11 @@ Loop filter
   already too small, and VENV falls until the up boost starts again. The seed's output offset,
   which changes with the gain until the servo removes it, makes one polarity's peaks the larger and
   feeds the cycle, which dies out with the offset after about 12 us. The nominal ss_cold run shows
-  one such bounce. The specification's mismatch rows are made at tt, where the same seeds are
-  held by the row settling_mismatch; this is not mended yet. A cure has to stop the down boost
+  one such bounce. The specification's mismatch rows are made at tt, where settling_mismatch
+  reads 2.71 to 9.26 us (worst seed 19) in the CI run of commit 12d0903, within its 10 us but
+  with little to spare. That seed shows no such cycle: after the 320 to 32 mVpp step the peaks of
+  one polarity sit at -0.2 dB while the other's climb from -1.6 to -0.4 dB, an output offset that
+  the servo removes slowly. The ss_cold cycle is not mended yet. A cure has to stop the down boost
   short of the detector's slow release (for example only while the fast discharge is active) or
   give the boosts hysteresis, and must keep the step-up recovery of the floor hold.
 
@@ -294,4 +297,7 @@ Testbenches and measurements
   now step at most 10 ns. Every operating point of the channel then converged only by ngspice's
   transient fallback, after failed gmin and source stepping, which cost about 5 s for each of the
   41 points of gain_range (391 s at tt); the cause was a floating node of the extraction (see VGA
-  layout).
+  layout). With both changes the CI run of commit 12d0903 took 1775 s on 8 cores and 205
+  CPU-minutes, still over the aim of 150; the longest single ngspice run was gain_range at
+  ff_cold, 287 s. The rest is the 90 mismatch runs at tt (function, settling and offset), which the
+  specification's offset row and the project's regulation and settling mismatch rows need.

@@ -31,7 +31,7 @@ def settled_output(build, target):
     left.plot((time[last] - time[-1]) * 1e6, vout[last] * 1e3)
     left.set_xlabel("time before end (us)")
     left.set_ylabel("OUTP - OUTN (mV)")
-    left.set_title("80 mVpp in, tt, schematic")
+    left.set_title("80 mVpp in, tt, extracted vga")
     left.grid(True)
 
     starts, pp = envelope(regulation["time"], regulation["vout"], post.CARRIER, 0.0,
@@ -58,7 +58,7 @@ def gain_curve(build, target):
         left.axhline(level, color="0.6", linewidth=0.8)
     left.set_xlabel("VC forced through test mode (V)")
     left.set_ylabel("gain at 1 MHz (dB)")
-    left.set_title("channel gain curve, tt, schematic")
+    left.set_title("channel gain curve, tt, extracted vga")
     left.grid(True)
     figure.tight_layout()
     figure.savefig(target / "gain_curve.png", dpi=90)

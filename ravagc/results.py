@@ -4,8 +4,10 @@ Usage: python3 -m ravagc.results CONFIG VALUES_CSV PENDING
 CONFIG is the project's sign-off configuration (its include is read too), VALUES_CSV
 the spec values of one whole `signoff run CONFIG`, PENDING the pending list. Prints one
 Markdown line for each row: its limit, the worst figure and where, the range over the
-runs and the netlist the figure came from. The worst is the figure nearest its limit,
-or furthest past it. A row with no value must stand on the pending list.
+runs and the drawn cells that the configuration simulates from their extraction (signoff's
+own netlist column names a channel of drawn and undrawn cells "schematic"). The worst is the
+figure nearest its limit, or furthest past it. A row with no value must stand on the pending
+list.
 """
 
 import csv
@@ -37,6 +39,15 @@ def read_rows(config):
             raise ResultsError(f"{config}: a [[spec]] without name or figure")
         specs.append((spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", "")))
     return specs
+
+
+def read_extracted(config):
+    """Names of the cells that the configuration simulates from an extracted netlist."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{config}: {error}") from None
+    return [cell["name"] for cell in data.get("cell", []) if "extracted" in cell]
 
 
 def read_values(path):
@@ -90,9 +101,10 @@ def limit_text(low, high):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def table(rows, values, pending):
+def table(rows, values, pending, extracted=()):
+    drawn = ", ".join(extracted) if extracted else "none"
     lines = [
-        "| row | figure | limit | worst (where) | range over the runs | unit | netlist |",
+        "| row | figure | limit | worst (where) | range over the runs | unit | extracted cells |",
         "|---|---|---|---|---|---|---|",
     ]
     for name, figure, low, high, unit in rows:
@@ -105,8 +117,7 @@ def table(rows, values, pending):
         where, worst, _ = min(runs, key=lambda run: margin(run[1], low, high))
         numbers = [run[1] for run in runs]
         spread = f"{min(numbers):.3g} to {max(numbers):.3g}" if len(runs) > 1 else ""
-        netlists = ", ".join(sorted({run[2] for run in runs}))
-        lines.append(f"| {name} | {figure} | {limit_text(low, high)} | {worst:.3g} ({where}) | {spread} | {unit} | {netlists} |")
+        lines.append(f"| {name} | {figure} | {limit_text(low, high)} | {worst:.3g} ({where}) | {spread} | {unit} | {drawn} |")
     return "\n".join(lines)
 
 
@@ -115,7 +126,7 @@ def main(argv):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     try:
-        print(table(read_rows(argv[1]), read_values(argv[2]), read_pending(argv[3])))
+        print(table(read_rows(argv[1]), read_values(argv[2]), read_pending(argv[3]), read_extracted(argv[1])))
     except ResultsError as error:
         print(f"results failed: {error}", file=sys.stderr)
         return 1

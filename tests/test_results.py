@@ -4,6 +4,13 @@ from ravagc import results
 
 CONFIG = """
 include = "signoff/limits.toml"
+[[cell]]
+name = "vga"
+layout = "build/layout/vga.gds"
+extracted = "build/layout/vga.extracted.spice"
+[[cell]]
+name = "bias"
+layout = "build/layout/bias.gds"
 [[spec]]
 name = "own"
 figure = "bench.own"
@@ -44,7 +51,8 @@ def write(tmp_path, values, pending="ravagc:spec:later   comes later\n"):
 def lines(tmp_path, values, **kwargs):
     config, csv, listing = write(tmp_path, values, **kwargs)
     rows = results.read_rows(config)
-    text = results.table(rows, results.read_values(csv), results.read_pending(listing))
+    text = results.table(rows, results.read_values(csv), results.read_pending(listing),
+                         results.read_extracted(config))
     return {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
 
 
@@ -63,7 +71,8 @@ def test_one_sided_rows_and_a_miss(tmp_path):
                              "own,tt,3,us,schematic", "own,tt sample 4,12.5,us,schematic",
                              "own,tt sample 2,10.2,us,schematic", "window,tt,0,dB,schematic"])
     assert "| at least 26 | 27 (ss_hot) |" in table["floor"]
-    assert "| extracted |" in table["floor"]
+    assert table["floor"].endswith("| dB | vga |")
+    assert table["later"].split("|")[-2].strip() == ""
     # past the limit, the furthest past is the worst
     assert "| 12.5 (tt sample 4) | 3 to 12.5 |" in table["own"]
     assert "not built" in table["later"]

@@ -34,49 +34,78 @@ at tt and maximum gain (111 kHz at ff_cold), and the output offset becomes the o
 
 ## Results
 
-Every figure below is a schematic figure (the kit's devices with estimated wire loads; no layout
-is drawn yet) from one whole `signoff run signoff/ravagc.toml` on the circuits and testbenches of
-commit d11e8e4. The corners are tt (1.2 V, 27 C) and ss and ff at -40 and 105 C with the supply at
-1.08 and 1.32 V; rows with "sample" in their worst case are over the 30 fixed mismatch seeds at tt.
-The worst figure is the one nearest its limit, or furthest past it. Rows from atest_track on are
-the project's own. Rows marked "not built" stand on the pending list, as does atest_peak.
+Every figure below is from the whole `signoff run signoff/ravagc.toml` that `.ci/run` made on a
+clean clone of commit 12d0903 (29.6 minutes on 8 cores, 205 CPU-minutes in all). Every channel row
+simulates the vga from its extracted layout (`make layout`, the project's extraction of the drawn
+cell) and every other cell from its schematic, with estimated wire loads for the routing between
+the cells, because the top level is not drawn; the last column names the cells simulated from
+their extraction. gain_range, gain_max and bandwidth are therefore judged on the extracted vga,
+as the specification asks. The drawn vga measures about 151 x 208 um (31370 um2 from the LVS
+extraction).
 
-| row | figure | limit | worst (where) | range over the runs | unit |
-|---|---|---|---|---|---|
-| function_typical | function.out_db | at least -1 and at most 1 | 0.00487 (tt) |  | dB |
-| function | function.out_db | at least -1 and at most 1 | -0.0896 (ff_hot) | -0.0896 to 0.0803 | dB |
-| startup | startup.out_db | at least -1 and at most 1 | 0.0829 (ss_hot) | -0.0663 to 0.0829 | dB |
-| regulation_low | regulation.low_db | at least -1 and at most 1 | -0.151 (ff_hot) | -0.151 to -0.00453 | dB |
-| regulation_high | regulation.high_db | at least -1 and at most 1 | 0.131 (ss_hot) | -0.0341 to 0.131 | dB |
-| gain_range | gain_range.range_db | at least 26 | 36.4 (ss_hot) | 36.4 to 38.9 | dB |
-| gain_max | gain_range.max_db | at least 20 | 27 (ss_hot) | 27 to 30.9 | dB |
-| bandwidth | bandwidth.f3db_mhz | at least 12 | 14.7 (ss_hot) | 14.7 to 23.9 | MHz |
-| settling_up | settling.up_us | at most 10 | 8 (tt) | 1 to 8 | us |
-| settling_down | settling.down_us | at most 10 | 5 (ss_cold) | 2 to 5 | us |
-| flatness | flatness.droop_db | at least -1 and at most 1 | 0.472 (ff_cold) | -0.00179 to 0.472 | dB |
-| servo_corner | flatness.corner_khz | at most 150 | 111 (ff_cold) | 44.1 to 111 | kHz |
-| offset | offset.out_mv | at most 10 | 2.28 (tt sample 10) | 0.0445 to 2.28 | mV |
-| supply | supply.idd_ma | at most 1.5 | 0.833 (tt) |  | mA |
-| model_agreement | model.agreement_db | at most 0.5 | not built | | dB |
-| noise | noise.input_nv | at most 15 | 14.4 (ss_hot) | 7.79 to 14.4 | nV/rtHz |
-| servo_pm | stability.servo_pm_deg | at least 60 | 66.9 (ff_hot) | 66.9 to 74.7 | deg |
-| servo_cmfb_pm | stability.servo_cmfb_pm_deg | at least 60 | 117 (ff_hot) | 117 to 119 | deg |
-| vga1_cmfb_pm | stability.vga1_cmfb_pm_deg | at least 60 | 73.7 (ff_cold) | 73.7 to 78.5 | deg |
-| vga2_cmfb_pm | stability.vga2_cmfb_pm_deg | at least 60 | 70.3 (ff_cold) | 70.3 to 76.3 | deg |
-| detector_pm | stability.detector_pm_deg | at least 60 | 62.8 (ff_cold) | 62.8 to 74.4 | deg |
-| agc_pm | agc_loop.pm_deg | at least 45 | 65.7 (ff_cold) | 65.7 to 75.5 | deg |
-| logic_bench | logic.failures | at most 0 | not built | |  |
-| logic_reset | logic.unknown | at most 0 | not built | |  |
-| flow_slack_slow | flow.slack_slow_ns | at least 0 | not built | | ns |
-| flow_slack_fast | flow.slack_fast_ns | at least 0 | not built | | ns |
-| flow_violations | flow.violations | at most 0 | not built | |  |
-| atest_track | atest.track_mv | at most 2 | 0.00158 (ss_cold) | 0.00013 to 0.00158 | mV |
-| atest_peak | atest.peak_error_mv | at most 5 | 6.34 (ff_cold) | 4.24 to 6.34 | mV |
-| test_exit_step | test_exit.step_db | at least -0.5 and at most 0.5 | 0.269 (ff_cold) | 0.0638 to 0.269 | dB |
-| slope_ratio | gain_range.slope_ratio | at most 2 | 1.63 (ss_hot) | 1.34 to 1.63 |  |
-| regulation_mismatch | function.out_db | at least -1 and at most 1 | 0.483 (tt sample 3) | -0.382 to 0.483 | dB |
-| settling_mismatch | settling.down_us | at most 10 | 7 (tt sample 10) | 2 to 7 | us |
-| servo_recovery | dc_step.residual_mv | at most 2 | 1.25 (ss_hot) | 0.385 to 1.25 | mV |
+The corners are tt (1.2 V, 27 C) and ss and ff at -40 and 105 C with the supply at 1.08 and
+1.32 V; rows with "sample" in their worst case are over the 30 fixed mismatch seeds at tt. The
+worst figure is the one nearest its limit, or furthest past it. Rows from atest_track on are the
+project's own. Rows marked "not built" stand on the pending list. The table is printed by
+`python3 -m ravagc.results signoff/ravagc.toml build/signoff/ravagc/spec/values.csv
+signoff/pending` after a whole run.
+
+| row | figure | limit | worst (where) | range over the runs | unit | extracted cells |
+|---|---|---|---|---|---|---|
+| function_typical | function.out_db | -1 to 1 | 0.0017 (tt) |  | dB | vga |
+| function | function.out_db | -1 to 1 | 0.0734 (ss_hot) | -0.0585 to 0.0734 | dB | vga |
+| startup | startup.out_db | -1 to 1 | 0.0762 (ss_hot) | -0.0373 to 0.0762 | dB | vga |
+| regulation_low | regulation.low_db | -1 to 1 | -0.118 (ff_hot) | -0.118 to -0.00447 | dB | vga |
+| regulation_high | regulation.high_db | -1 to 1 | 0.127 (ss_hot) | -0.00293 to 0.127 | dB | vga |
+| gain_range | gain_range.range_db | at least 26 | 36.6 (ss_hot) | 36.6 to 39.2 | dB | vga |
+| gain_max | gain_range.max_db | at least 20 | 27.3 (ss_hot) | 27.3 to 31.4 | dB | vga |
+| bandwidth | bandwidth.f3db_mhz | at least 12 | 13.5 (ss_hot) | 13.5 to 21.5 | MHz | vga |
+| settling_up | settling.up_us | at most 10 | 3.52 (ss_cold) | 2.42 to 3.52 | us | vga |
+| settling_down | settling.down_us | at most 10 | 5.4 (ss_cold) | 1.81 to 5.4 | us | vga |
+| flatness | flatness.droop_db | -1 to 1 | 0.516 (ff_cold) | -0.00971 to 0.516 | dB | vga |
+| servo_corner | flatness.corner_khz | at most 150 | 117 (ff_cold) | 45.4 to 117 | kHz | vga |
+| offset | offset.out_mv | at most 10 | 2.47 (tt sample 14) | 0.0138 to 2.47 | mV | vga |
+| supply | supply.idd_ma | at most 1.5 | 0.833 (tt) |  | mA | vga |
+| model_agreement | model.agreement_db | at most 0.5 | not built | | dB | |
+| noise | noise.input_nv | at most 15 | 14.4 (ss_hot) | 7.78 to 14.4 | nV/rtHz | vga |
+| servo_pm | stability.servo_pm_deg | at least 60 | 66.9 (ff_hot) | 66.9 to 74.7 | deg | vga |
+| servo_cmfb_pm | stability.servo_cmfb_pm_deg | at least 60 | 117 (ff_hot) | 117 to 119 | deg | vga |
+| vga1_cmfb_pm | stability.vga1_cmfb_pm_deg | at least 60 | 73.1 (ff_cold) | 73.1 to 77.9 | deg | vga |
+| vga2_cmfb_pm | stability.vga2_cmfb_pm_deg | at least 60 | 69.7 (ff_cold) | 69.7 to 75.8 | deg | vga |
+| detector_pm | stability.detector_pm_deg | at least 60 | 64.5 (ff_cold) | 64.5 to 76 | deg | vga |
+| agc_pm | agc_loop.pm_deg | at least 45 | 64.5 (ff_cold) | 64.5 to 75.8 | deg | vga |
+| logic_bench | logic.failures | at most 0 | not built | |  | |
+| logic_reset | logic.unknown | at most 0 | not built | |  | |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 | not built | | ns | |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 | not built | | ns | |
+| flow_violations | flow.violations | at most 0 | not built | |  | |
+| atest_track | atest.track_mv | at most 2 | 0.00159 (ss_cold) | 0.000119 to 0.00159 | mV | vga |
+| atest_peak | atest.peak_error_mv | at most 5 | 4.43 (ss_cold) | 3.62 to 4.43 | mV | vga |
+| test_exit_step | test_exit.step_db | -0.5 to 0.5 | 0.25 (ff_cold) | 0.0487 to 0.25 | dB | vga |
+| slope_ratio | gain_range.slope_ratio | at most 2 | 1.61 (ss_hot) | 1.32 to 1.61 |  | vga |
+| regulation_mismatch | function.out_db | -1 to 1 | -0.369 (tt sample 11) | -0.369 to 0.3 | dB | vga |
+| settling_mismatch | settling.down_us | at most 10 | 9.26 (tt sample 19) | 2.71 to 9.26 | us | vga |
+| settling_up_mismatch | settling.up_us | at most 10 | 3.7 (tt sample 19) | 2.56 to 3.7 | us | vga |
+| servo_recovery | dc_step.residual_mv | at most 2 | 1.18 (ss_hot) | 0.384 to 1.18 | mV | vga |
+
+The three rows that the specification judges on the drawn vga, on the schematic vga and on the
+extracted one. The schematic figures are from `signoff sim signoff/ravagc.toml gain_range
+bandwidth --schematic` on the circuits of the same commit, the extracted ones from the CI run
+above. The extracted channel has 0.2 to 0.4 dB more gain, whose cause has not been traced, and
+7 to 10% less bandwidth from the capacitance that the layout adds (the resistor bodies' share
+alone took it from 16.97 to 16.62 MHz at tt).
+
+| corner | gain_range schematic / extracted (dB) | gain_max schematic / extracted (dB) | bandwidth schematic / extracted (MHz) |
+|---|---|---|---|
+| tt | 38.50 / 38.72 | 30.42 / 30.75 | 18.25 / 16.62 |
+| ss_cold | 37.77 / 37.99 | 29.67 / 29.98 | 18.62 / 17.00 |
+| ss_hot | 36.43 / 36.63 | 27.05 / 27.31 | 14.68 / 13.52 |
+| ff_cold | 38.87 / 39.16 | 30.95 / 31.38 | 23.86 / 21.54 |
+| ff_hot | 37.66 / 37.90 | 29.05 / 29.41 | 18.94 / 17.28 |
+
+signoff/vga.toml judges the drawn vga alone in the same CI run: no DRC error, an LVS match, and
+vga_gain_max, one cell's gain at VC = VDD loaded by a second cell, of 15.54 dB at tt, 15.20 at
+ss_cold, 13.85 at ss_hot, 15.82 at ff_cold and 14.83 at ff_hot (at least 11.5 dB).
 
 ## Getting started
 
