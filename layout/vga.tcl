@@ -309,7 +309,7 @@ set shunts {
     shunt_3 0.35 1 1
     shunt_4 0.13 6 1
 }
-set edge 21.53
+set edge 21.53          ;# right edge of shunt_1, centred at x = 13 um
 foreach {name l w nf} $shunts {
     # the generator's device is nf strip pitches plus 0.3 um wide
     set half [expr {($nf * ($l + 0.38) + 0.3) / 2.0}]
