@@ -196,7 +196,7 @@ Loop filter
   50 dB over the VC range. 80 mV from the rail the output mirror leaves saturation. Over VC = 0.5
   to 0.9 V it keeps 46 to 56 dB at those corners. This is a miss of the plan's budget, not of a
   specification row: the regulation testbench at ff_lovdd_hot_wcs and fs_lovdd_hot, the two
-  crossings with the lowest gain, reads -0.07 to +0.18 dB, and the locked ss corners -0.07 to
+  crossings with the lowest gain, reads -0.08 to +0.17 dB, and the locked ss corners -0.06 to
   +0.13 dB. It is not mended.
 - The mismatch record at ss_cold (Mismatch at the slow and fast corners) reads the settling after
   a step down beyond 10 us in 3 of the 30 seeds: 14.0, 13.2 and 10.3 us (seeds 16, 23, 25),
