@@ -14,7 +14,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
 .PHONY: main test pytest signoff pending layout layout-plot blocks mismatch-regulation crossed-corners \
-  mismatch-records clean
+  mismatch-records acquisition-record ofdm-record clean
 
 main: $(VENV)/ready layout
 	$(SIM) function --corner tt --samples 0
@@ -104,6 +104,33 @@ mismatch-records: $(VENV)/ready layout
 	  echo "$$bench at $$corner: exit status $$?"; \
 	done; done
 	$(PYTHON) -m ravagc.mismatch $(MISMATCH_OUT) $(SAMPLES) $(MISMATCH_RECORD) $(MISMATCH_CORNERS)
+
+# Acquisition sweep and 52-tone input at tt, transistors against the model, misses recorded too.
+# The model's parameters come from the model bench at tt and are kept for both records.
+RECORDS := benches/records/records.toml
+RECORDS_OUT := build/records
+MODEL_PARAMETERS := $(RECORDS_OUT)/model/spec/model/tt/model_parameters.json
+OFDM_SOURCE := $(RECORDS_OUT)/ofdm_source.spice
+RUN_RECORD = xargs -n 1 -P $(JOBS) sh -c 'rm -rf $(RECORDS_OUT)/$$0 && \
+  signoff sim $(RECORDS) $$0 --corner tt --samples 0 --out $(RECORDS_OUT)/$$0 \
+  > $(RECORDS_OUT)/$$0.log 2>&1; echo "$$0 at tt: exit status $$?"'
+
+$(MODEL_PARAMETERS): $(wildcard ravagc/model.py ravagc/model_bench.py) | $(VENV)/ready layout
+	rm -rf $(RECORDS_OUT)/model
+	@mkdir -p $(RECORDS_OUT)
+	$(SIM) model --corner tt --samples 0 --out $(RECORDS_OUT)/model > $(RECORDS_OUT)/model.log 2>&1; \
+	  echo "model at tt: exit status $$?"
+
+$(OFDM_SOURCE): ravagc/records.py | $(VENV)/ready
+	$(PYTHON) -m ravagc.records source $@
+
+acquisition-record: $(MODEL_PARAMETERS) | $(VENV)/ready layout
+	echo acquisition | $(RUN_RECORD)
+	$(PYTHON) -m ravagc.records acquisition $(RECORDS_OUT) doc/records/acquisition.md doc/plots/acquisition.png
+
+ofdm-record: $(MODEL_PARAMETERS) $(OFDM_SOURCE) | $(VENV)/ready layout
+	printf 'ofdm_low\nofdm_high\n' | $(RUN_RECORD)
+	$(PYTHON) -m ravagc.records ofdm $(RECORDS_OUT) doc/records/ofdm.md doc/plots/ofdm.png
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

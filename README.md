@@ -133,8 +133,12 @@ records the function and settling testbenches over the same seeds at ss_cold and
 (doc/records/mismatch_corners.md). `make crossed-corners` runs a short set of block testbenches at
 eight crossings of process, supply, temperature and passives that the locked corners leave out
 (benches/blocks/crossed.toml), then settling, regulation and agc_loop at the two crossings where a
-block came nearest its need (doc/records/crossed_corners.md). These keep at most `JOBS`
-simulations (default 2) running. `make blocks` runs the block testbenches in benches/blocks at tt,
+block came nearest its need (doc/records/crossed_corners.md). `make acquisition-record` steps
+the input through every 20 dB step within the span and the whole 24 dB span at tt
+(doc/records/acquisition.md), and `make ofdm-record` drives the channel with a 52-tone OFDM input
+at both ends of the span and times the model against ngspice (doc/records/ofdm.md). Both compare
+the transistors with the model, whose parameters they take from the model bench at tt, and keep
+their plotted data in build/records. These keep at most `JOBS` simulations (default 2) running. `make blocks` runs the block testbenches in benches/blocks at tt,
 and `make layout-plot` renders doc/plots/vga_layout.png from the GDS with KLayout's Python module
 (set `PYTHON_EXE` to a Python that has it).
 
