@@ -776,7 +776,10 @@ def ofdm_run(out, bench, model=None, parameters=None, model_failure=""):
             raise RecordError(f"{folder}: the transient ends at {time[-1] * 1e6:.2f} us")
         run.analysis_s = analysis_seconds(folder)
         run.simulated_s = float(time[-1])
-        run.load = load_average(folder)
+        try:
+            run.load = load_average(folder)
+        except RecordError:
+            run.load = None
         data.update(transistor_time=time, transistor_vout=vout, transistor_vc=vc)
         run.transistor = ofdm_figures(time, vin, vout, vc, input_times=times)
     except (RecordError, MeasureError) as error:
@@ -984,11 +987,11 @@ def acquisition_plot(record, path):
 
 def ofdm_plot(data, path):
     plt = plotting()
-    figure, axes = plt.subplots(2, 2, figsize=(9, 5.4), sharex="col")
+    figure, axes = plt.subplots(2, 2, figsize=(9, 5.4))
     for column, bench in enumerate(OFDM_BENCHES):
         top, bottom = axes[0][column], axes[1][column]
         stop = OFDM_RECORD
-        start = stop - 3 * SYMBOL
+        start = stop - SYMBOL
         if f"{bench}_transistor_time" in data:
             time = data[f"{bench}_transistor_time"]
             shown = time >= start
@@ -1001,7 +1004,7 @@ def ofdm_plot(data, path):
             top.plot(times[shown] * 1e6, data[f"{bench}_model_vout"][shown] * 1e3, linewidth=0.7, label="model")
         if f"{bench}_model_vc" in data:
             bottom.plot(times * 1e6, data[f"{bench}_model_vc"], linewidth=0.7, label="model")
-        top.set_title(f"{bench}: OUTP - OUTN, last three symbols", fontsize=9)
+        top.set_title(f"{bench}: OUTP - OUTN, last symbol", fontsize=9)
         top.set_xlim(start * 1e6, stop * 1e6)
         top.set_ylabel("mV")
         bottom.set_title(f"{bench}: VC", fontsize=9)
@@ -1010,7 +1013,8 @@ def ofdm_plot(data, path):
         bottom.set_xlabel("time (us)")
         for axis in (top, bottom):
             axis.grid(True)
-            axis.legend(loc="upper right", fontsize=7)
+            if axis.get_legend_handles_labels()[0]:
+                axis.legend(loc="upper right", fontsize=7)
     figure.suptitle("52-tone input at tt, extracted vga, and the model", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)

@@ -46,6 +46,6 @@ let vout = v(outp) - v(outn)
 let vc = v(xdut.xcore.vc)
 wrdata out.txt vout vc
 rusage time
-shell cat /proc/loadavg > loadavg.txt
+shell cp /proc/loadavg loadavg.txt
 .endc
 .end
