@@ -173,7 +173,8 @@ def envelope_settling(times, vpp, step_time, stop, band_db=BAND_DB, reference=RE
         raise MeasureError("envelope times and values must be equal 1-D arrays, times increasing")
     if not np.all(np.isfinite(vpp)):
         raise MeasureError("envelope holds a value that is not finite")
-    inside = (times > step_time) & (times <= stop)
+    # the sample at stop already carries the next step
+    inside = (times > step_time) & (times < stop)
     if inside.sum() < 2:
         raise MeasureError("fewer than two envelope samples after the step")
     times, vpp = times[inside], vpp[inside]
@@ -194,7 +195,7 @@ def envelope_settled_db(times, vpp, end, span=SETTLED_CYCLES / CARRIER):
     vpp = np.asarray(vpp, dtype=float)
 
     def mean(stop):
-        window = (times > stop - span) & (times <= stop)
+        window = (times >= stop - span) & (times < stop)
         if window.sum() < 2:
             raise MeasureError(f"fewer than two envelope samples before {stop:.4g} s")
         return float(vpp[window].mean())
@@ -475,7 +476,7 @@ def read_transient(folder, *columns):
 # signoff post-processing
 
 def post_acquisition(folder):
-    time, vout, _ = read_transient(folder, "vout", "vc")
+    time, vout = read_transient(folder, "vout")
     figures = {}
     for number, result in enumerate(measure_transistor_steps(time, vout, read_steps(ACQUISITION_DECK)), 1):
         for name, figure in ((f"step{number}_us", result.transistor_us), (f"step{number}_db", result.transistor_db)):
@@ -534,19 +535,14 @@ def model_envelope(model, parameters, times, input_vpp):
     return finite_array(model.run_envelope(parameters, times, input_vpp), times.shape, "envelope")
 
 
-def model_waveform(model, parameters, times, vin):
-    """Output waveform and, where the model gives it, VC."""
-    result = model.run_waveform(parameters, times, vin)
-    vc = None
-    if isinstance(result, tuple):
-        result, vc = result[0], result[1] if len(result) > 1 else None
-    for name in ("vout", "output"):
-        if hasattr(result, name):
-            vc = getattr(result, "vc", None)
-            result = getattr(result, name)
-            break
-    vout = finite_array(result, times.shape, "output")
-    return vout, None if vc is None else finite_array(vc, times.shape, "VC")
+def model_waveform(model, parameters, times, vin, vc_start=None):
+    """Output waveform and VC; the model keeps its VC trace in run_waveform.last."""
+    options = {} if vc_start is None else {"vc_start": vc_start}
+    vout = finite_array(model.run_waveform(parameters, times, vin, **options), times.shape, "output")
+    last = getattr(model.run_waveform, "last", None)
+    if not isinstance(last, dict) or "vc" not in last:
+        raise RecordError("the model keeps no VC trace")
+    return vout, finite_array(last["vc"], times.shape, "VC")
 
 
 # Run description
@@ -603,7 +599,7 @@ def acquisition(out):
     folder = Path(out) / RUN_FOLDER.format(bench="acquisition")
     record = AcquisitionRecord([])
     try:
-        time, vout, vc = read_transient(folder, "vout", "vc")
+        time, vout, vc, venv = read_transient(folder, "vout", "vc", "venv")
         if time[-1] < stop * (1 - 1e-9):
             raise RecordError(f"{folder}: the transient ends at {time[-1] * 1e6:.2f} us")
         record.analysis_s = analysis_seconds(folder)
@@ -614,7 +610,7 @@ def acquisition(out):
         return record
     record.steps = measure_transistor_steps(time, vout, steps)
     peak_times, peak_pp = transistor_envelope(time, vout, steps)
-    record.data.update(time=time, vout=vout, vc=vc, peak_times=peak_times, peak_pp=peak_pp)
+    record.data.update(time=time, vout=vout, vc=vc, venv=venv, peak_times=peak_times, peak_pp=peak_pp)
 
     model_times = np.arange(int(round(stop / 10e-9)) + 1) * 10e-9
     input_vpp = profile(levels, model_times)
@@ -628,6 +624,9 @@ def acquisition(out):
             result.model_us = result.model_db = result.envelope_db = Figure(None, f"not run: {error}")
         return record
     record.data["model_pp"] = model_pp
+    trace = getattr(model.run_envelope, "last", None)
+    if isinstance(trace, dict) and {"time", "vc", "venv"} <= set(trace):
+        record.data.update(model_trace_time=trace["time"], model_vc=trace["vc"], model_venv=trace["venv"])
     measure_model_steps(record.steps, model_times, model_pp, peak_times, peak_pp)
     after = peak_times > steps[0].time
     gap = 20 * np.log10(np.interp(peak_times[after], model_times, model_pp) / peak_pp[after])
@@ -655,7 +654,8 @@ def acquisition_markdown(record, command, revision):
         "layout and every other cell from its schematic. Their envelope is read peak by peak on the "
         "full-wave output and the band entry is interpolated, as in the settling testbench. The model "
         "figures are from ravagc.model's run_envelope over the same input profile on a 10 ns grid, with "
-        "the parameters that the model bench extracted at tt from its block simulations. The envelope "
+        "the parameters that the model bench extracted at tt from its block simulations, starting "
+        "settled on the first level. The envelope "
         "difference is the model less the transistor envelope at each transistor peak within the "
         "step's window, the one furthest from zero.",
         "",
@@ -771,7 +771,7 @@ def ofdm_run(out, bench, model=None, parameters=None, model_failure=""):
     data = {"times": times, "vin": vin}
     folder = Path(out) / RUN_FOLDER.format(bench=bench)
     try:
-        time, vout, vc = read_transient(folder, "vout", "vc")
+        time, vout, vc, venv, ocm = read_transient(folder, "vout", "vc", "venv", "ocm")
         if time[-1] < stop * (1 - 1e-9):
             raise RecordError(f"{folder}: the transient ends at {time[-1] * 1e6:.2f} us")
         run.analysis_s = analysis_seconds(folder)
@@ -780,16 +780,17 @@ def ofdm_run(out, bench, model=None, parameters=None, model_failure=""):
             run.load = load_average(folder)
         except RecordError:
             run.load = None
-        data.update(transistor_time=time, transistor_vout=vout, transistor_vc=vc)
+        data.update(transistor_time=time, transistor_vout=vout, transistor_vc=vc, transistor_venv=venv,
+                    transistor_ocm=ocm)
         run.transistor = ofdm_figures(time, vin, vout, vc, input_times=times)
     except (RecordError, MeasureError) as error:
         run.transistor_failure = str(error)
     if model is not None:
         try:
-            model_vout, model_vc = model_waveform(model, parameters, times, vin)
+            start = float(data["transistor_vc"][0]) if "transistor_vc" in data else None
+            model_vout, model_vc = model_waveform(model, parameters, times, vin, start)
             data.update(model_vout=model_vout)
-            if model_vc is not None:
-                data.update(model_vc=model_vc)
+            data.update(model_vc=model_vc, model_venv=model.run_waveform.last.get("venv"))
             run.model = ofdm_figures(times, vin, model_vout, model_vc)
         except (RecordError, MeasureError) as error:
             run.model_failure = str(error)
@@ -867,7 +868,8 @@ def ofdm_markdown(runs, result, failure, command, revision):
         f"Each transistor run is an 80 us ngspice transient at tt with a 5 ns maximum step (decks "
         f"benches/records/ofdm_low.sp and ofdm_high.sp, commit {revision}), with the vga extracted from its "
         "layout and every other cell from its schematic. The model figures are from ravagc.model's "
-        "run_waveform on the same samples, with the parameters that the model bench extracted at tt. "
+        "run_waveform on the same samples, with the parameters that the model bench extracted at tt, "
+        "starting from the transistor run's VC at t = 0 (maximum gain, where the operating point puts it). "
         f"Output RMS (about the mean) and peak are differential and read over the last {OFDM_WINDOW_SYMBOLS} "
         "whole symbols. The output counts as settled when the mean gain per symbol of the first and "
         f"second half of that window agree within {OFDM_DRIFT_DB:g} dB. VC is the loop filter's output over "

@@ -16,11 +16,13 @@ xdut inp inn outp outn vref ibias test vforce atest vdd 0 channel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.vc)
+save v(outp) v(outn) v(xdut.xcore.vc) v(xdut.env)
 tran 5n 80u 0 5n
 let vout = v(outp) - v(outn)
 let vc = v(xdut.xcore.vc)
-wrdata out.txt vout vc
+let venv = v(xdut.env)
+let ocm = (v(outp) + v(outn)) / 2
+wrdata out.txt vout vc venv ocm
 rusage time
 shell cp /proc/loadavg loadavg.txt
 .endc
