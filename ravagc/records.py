@@ -27,6 +27,7 @@ SETTLE_LIMIT_US = 10.0
 AGREEMENT_DB = 0.5
 SETTLED_CYCLES = 3
 SETTLED_DRIFT_DB = 0.2
+WINDOW_GUARD = 0.25 / CARRIER
 
 # A step of at least this size is judged; the smaller ones only move to the next start level.
 JUDGED_STEP_DB = 19.9
@@ -173,8 +174,9 @@ def envelope_settling(times, vpp, step_time, stop, band_db=BAND_DB, reference=RE
         raise MeasureError("envelope times and values must be equal 1-D arrays, times increasing")
     if not np.all(np.isfinite(vpp)):
         raise MeasureError("envelope holds a value that is not finite")
-    # the sample at stop already carries the next step
-    inside = (times > step_time) & (times < stop)
+    # The model interpolates its output across the next step, so the last quarter cycle is left
+    # out, as the transistor's last half-cycle peak is.
+    inside = (times > step_time) & (times < stop - WINDOW_GUARD)
     if inside.sum() < 2:
         raise MeasureError("fewer than two envelope samples after the step")
     times, vpp = times[inside], vpp[inside]
@@ -195,7 +197,7 @@ def envelope_settled_db(times, vpp, end, span=SETTLED_CYCLES / CARRIER):
     vpp = np.asarray(vpp, dtype=float)
 
     def mean(stop):
-        window = (times >= stop - span) & (times < stop)
+        window = (times >= stop - span - WINDOW_GUARD) & (times < stop - WINDOW_GUARD)
         if window.sum() < 2:
             raise MeasureError(f"fewer than two envelope samples before {stop:.4g} s")
         return float(vpp[window].mean())
@@ -1034,7 +1036,9 @@ def write_acquisition(out, markdown, png=None):
     if png and record.data.get("peak_times") is not None:
         acquisition_plot(record, png)
     print("\n".join(line for line in text_out.splitlines() if line.startswith("- ")))
-    return 1 if record.transistor_failure or record.model_failure else 0
+    figures = [getattr(result, name) for result in record.steps
+               for name in ("transistor_us", "transistor_db", "model_us", "model_db", "envelope_db")]
+    return 1 if any(figure.value is None for figure in figures) else 0
 
 
 def write_ofdm(out, markdown, png=None):

@@ -137,6 +137,14 @@ def test_envelope_settling_zero_when_inside_and_fails_when_not_settled():
         records.envelope_settling(times, np.full_like(times, np.nan), 1e-6, 10e-6)
 
 
+def test_envelope_settling_leaves_out_the_next_step_smeared_before_stop():
+    times = np.arange(0, 10e-6 + 1e-12, 10e-9)
+    vpp = np.full_like(times, 0.2)
+    vpp[times > 10e-6 - 50e-9] = 0.126
+    assert records.envelope_settling(times, vpp, 1e-6, 10e-6) == 0.0
+    assert records.envelope_settled_db(times, vpp, 10e-6) == pytest.approx(0.0, abs=1e-9)
+
+
 def test_envelope_settled_level_and_drift():
     times = np.arange(0, 20e-6, 10e-9)
     assert records.envelope_settled_db(times, np.full_like(times, 0.4), 20e-6) == pytest.approx(6.0206, abs=1e-3)
