@@ -20,6 +20,7 @@ main: $(VENV)/ready layout
 	$(SIM) function --corner tt --samples 0
 	$(SIM) regulation --corner tt
 	$(SIM) gain_range --corner tt
+	$(SIM) bandwidth --corner tt
 	$(PYTHON) -m ravagc.plots build/signoff doc/plots
 
 test: pytest layout signoff pending

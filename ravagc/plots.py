@@ -1,4 +1,4 @@
-"""Plots of the main job: settled output and gain curve at the typical corner.
+"""Plots of the main job: settled output, gain curve and frequency response at the typical corner.
 
 Usage: python3 -m ravagc.plots BUILD_SIGNOFF_DIR OUTPUT_DIR
 """
@@ -65,6 +65,24 @@ def gain_curve(build, target):
     plt.close(figure)
 
 
+def frequency_response(build, target):
+    frequency, gain = post.ac_gain(run_dir(build, "bandwidth"))
+    figures = post.bandwidth(run_dir(build, "bandwidth"))
+    figure, left = plt.subplots(figsize=(5, 3.2))
+    left.semilogx(frequency, gain)
+    left.axhline(figures["gain_2mhz_db"] - 3, color="0.6", linewidth=0.8)
+    left.axvline(figures["f3db_mhz"] * 1e6, color="0.6", linewidth=0.8)
+    left.set_ylim(figures["gain_2mhz_db"] - 30, figures["gain_2mhz_db"] + 5)
+    left.set_xlabel("frequency (Hz)")
+    left.set_ylabel("gain (dB)")
+    left.set_title("maximum gain, 2 pF loads, tt, extracted vga")
+    left.text(figures["f3db_mhz"] * 1.1e6, figures["gain_2mhz_db"] - 8, f"-3 dB at {figures['f3db_mhz']:.1f} MHz")
+    left.grid(True, which="both", linewidth=0.4)
+    figure.tight_layout()
+    figure.savefig(target / "frequency_response.png", dpi=90)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
@@ -74,6 +92,7 @@ def main(argv):
     try:
         settled_output(argv[1], target)
         gain_curve(argv[1], target)
+        frequency_response(argv[1], target)
     except MeasureError as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1
