@@ -13,8 +13,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: main test pytest signoff pending layout layout-plot blocks mismatch-regulation crossed-corners \
-  mismatch-records clean
+.PHONY: main test pytest signoff pending layout layout-plot flow netlist blocks mismatch-regulation \
+  crossed-corners mismatch-records clean
 
 main: $(VENV)/ready layout
 	$(SIM) function --corner tt --samples 0
@@ -22,12 +22,12 @@ main: $(VENV)/ready layout
 	$(SIM) gain_range --corner tt
 	$(PYTHON) -m ravagc.plots build/signoff doc/plots
 
-test: pytest layout signoff pending
+test: pytest layout flow signoff pending
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout flow
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -53,6 +53,21 @@ build/layout/%.extracted.spice: build/layout/%.gds circuits/%.spice ravagc/extra
 layout-plot: $(VENV)/ready build/layout/vga.gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} -m ravagc.layout_plot \
 	  build/layout/vga.gds doc/plots/vga_layout.png
+
+# Test-mode logic through the kit's OpenROAD flow, and the netlist of it that the channel simulates.
+# make netlist refreshes the committed circuits/test_ctrl.spice after a change to the RTL or the flow.
+export FLOW_HOME ?= /opt/orfs/flow
+
+flow: build/flow/test_ctrl.spice
+
+build/flow/test_ctrl.v: rtl/test_ctrl.sv $(wildcard flow/*)
+	bash flow/run.sh
+
+build/flow/test_ctrl.spice: build/flow/test_ctrl.v ravagc/netlist.py
+	python3 -m ravagc.netlist $< $@
+
+netlist: build/flow/test_ctrl.spice
+	cp $< circuits/test_ctrl.spice
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

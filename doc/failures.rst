@@ -256,6 +256,24 @@ Channel
   loop filter (1.3 mV) and the detector (1.1 mV) as the terms. With the CMFB and loop filter fixes
   above the sigma is 0.19 dB (-0.38 to +0.43 dB).
 
+Test-mode logic
+---------------
+
+The decode itself met no failure in the logic testbench, the reset test or the flow. These were
+met while its bench and flow were set up.
+
+- The flow bench first asked OpenSTA for report_worst_slack at each corner. The OpenSTA in this
+  OpenROAD times corners as scenes and refused -corner (STA-0562), so no slack was read. It now
+  prints report_checks -scenes CORNER -format slack_only for setup and for hold at each corner.
+- The flow's own 6_final.v leaves out the physical-only cells (fill and decap cells among them)
+  and has no power pins, so a decap that the flow placed would have vanished from the channel's
+  netlist unseen. flow/run.sh now writes build/flow/test_ctrl.v from 6_final.odb with
+  write_verilog -include_pwr_gnd, and ravagc.netlist leaves out only cells whose kit subcircuit
+  is empty (the fill cells) and says so in the file.
+- The route's DRC report is an empty file when the route is clean, which cannot be told from a
+  report that was never filled in. The flow bench counts the report's entries and fails unless
+  the last violation count in the detailed router's log agrees.
+
 Testbenches and measurements
 ----------------------------
 

@@ -33,3 +33,8 @@ mk layout/vga.tcl 's/^for {set k 0} {$k < 19} {incr k} {$/for {set k 0} {$k < 18
 'Deliberate test bug: the degeneration resistor loop in the layout script stops one
 bridge short, so its last segment is left open at the S2 end.
 Written by tests/faults/make_patches.sh.' tests/faults/degeneration_open.patch
+
+mk rtl/test_ctrl.sv 's/^  assign s3  = test;$/  assign s3  = ~test;/; s/^  assign s3b = ~test;$/  assign s3b = test;/' \
+'Deliberate test bug: S3 is decoded with the wrong polarity, so it connects VENV
+to ATEST in normal mode and leaves ATEST open in test mode.
+Written by tests/faults/make_patches.sh.' tests/faults/s3_polarity.patch

@@ -109,8 +109,9 @@ ss_cold, 13.85 at ss_hot, 15.82 at ff_cold and 14.83 at ff_hot (at least 11.5 dB
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command, installed on the machine with ngspice and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off;
+The project needs `signoff`, the sign-off command, installed on the machine with ngspice, Magic,
+Icarus Verilog, Yosys and OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts
+under `$FLOW_HOME`. Only a run whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
 Two commands do all set-up on a fresh machine:
@@ -124,7 +125,8 @@ Both make a Python virtual environment in build/venv with the packages of requir
 test` first draws the vga from its Magic script (`make layout`, build/layout/vga.gds), because both
 sign-off configurations read that GDS: signoff/ravagc.toml judges the whole channel with the vga's
 extracted netlist and every other cell as a schematic, and signoff/vga.toml judges the drawn vga
-alone (DRC, LVS and one gain row).
+alone (DRC, LVS and one gain row). It also runs the test-mode logic through the kit's OpenROAD
+flow (`make flow`, build/flow), whose routed block the flow bench reads.
 
 Longer runs are make targets whose results are committed under doc/records with their generator,
 failed runs included. `make mismatch-regulation` records the closed-loop settled amplitude over
@@ -167,7 +169,7 @@ and S3 connects VENV to ATEST. When TEST falls, the loop starts from the forced 
 | servo_amp | circuits/servo_amp.spice | fully differential two-stage Miller op-amp, first stage with a resistive common-mode sense, output CMFB on the second-stage sinks | 62 uA |
 | servo_net | circuits/servo_net.spice | R_int 600 kohm, C_int 5 pF, Rin 1 kohm, Rfb 20 kohm | 0 |
 | test_mux | circuits/test_mux.spice | transmission gates S2 and S3, TEST pull-down | 0 |
-| test_ctrl | circuits/test_ctrl.spice | TEST decode from the kit's standard cells | leakage |
+| test_ctrl | rtl/test_ctrl.sv, circuits/test_ctrl.spice | TEST decode in SystemVerilog, placed and routed from the kit's standard cells; the SPICE is written from the routed netlist | leakage |
 | bias | circuits/bias.spice | cascoded IBIAS mirror, PMOS distribution, rppd VCM divider (0.943 VREF) | 52 uA |
 
 circuits/channel.spice wires the cells with estimated loads for the routing between them (the kit's
@@ -209,6 +211,57 @@ that two segments share).
 
 ![vga layout](doc/plots/vga_layout.png)
 
+## Test-mode logic
+
+test_ctrl decodes the TEST pin into the gate controls of the two transmission gates in test_mux
+and the loop filter's enable. The table below is ravagc.modes.MODE_TABLE, from which the logic
+testbench takes its expected values. An open TEST pin reads as 0 through the 200 kohm pull-down in
+test_mux.
+
+| port | TEST = 0 or open | TEST = 1 | drives |
+|---|---|---|---|
+| s2, s2b | 0, 1 | 1, 0 | S2, VFORCE to VC |
+| s3, s3b | 0, 1 | 1, 0 | S3, VENV to ATEST |
+| en, enb | 1, 0 | 0, 1 | loop filter tail and output mirrors |
+
+The RTL is rtl/test_ctrl.sv. `make flow` runs it through the kit's stock OpenROAD flow with
+flow/run.sh and flow/config.mk: the ihp-sg13g2 platform with slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty, routing tracks on the cells' own 0.48 x 0.42 um grid, and fill cells
+without decaps. The block is 141 x 142 um, because the kit's power ring needs a core of about
+100 um, and holds eight cells: an input buffer, one inverter and six output buffers. The decode
+has no clock, so flow/constraint.sdc times TEST to the six controls against a 100 ns virtual
+clock, with 20 ns of input and output delay and a 5% derate (0.95 early, 1.05 late). The run takes
+about 75 s with NUM_CORES=2. Four runs gave the same netlist, and the two whose DEF was
+compared gave the same DEF.
+
+The channel simulates the decode that the flow built. `make netlist` writes
+circuits/test_ctrl.spice from the routed netlist with python3 -m ravagc.netlist, which keeps every
+cell whose kit subcircuit has devices and leaves out the fill cells, whose subcircuits are empty.
+signoff's rebuilt check holds the committed file equal to build/flow/test_ctrl.spice.
+
+| bench | what it runs | figures |
+|---|---|---|
+| logic | rtl/tb/test_ctrl_tb.sv in Icarus. The testbench powers up with TEST open behind a pull-down, then drives it through 1, 0 and open in every order, and compares the six controls with vectors that python3 -m ravagc.logic_bench writes from the mode table. Every 0.5 ns from 1 ps after power-up it counts controls that are X or Z. | failures, unknown |
+| flow | OpenROAD reads the routed block, its extracted parasitics and the flow's final SDC with flow/timing.tcl, and reports the worst setup and hold slack at each corner. The routing violations are the entries of the detailed router's DRC report, checked against the count in its log. | slack_slow_ns, slack_fast_ns, violations |
+
+`signoff sim signoff/ravagc.toml logic` and `signoff sim signoff/ravagc.toml flow`, on the block
+that `make flow` built, read:
+
+| figure | value | limit |
+|---|---|---|
+| logic.failures | 0 of 8 vectors | at most 0 |
+| logic.unknown | 0 of 180 samples | at most 0 |
+| flow.slack_slow_ns | 40.39 (hold; setup 59.47) | at least 0 |
+| flow.slack_fast_ns | 40.15 (hold; setup 59.79) | at least 0 |
+| flow.violations | 0 | at most 0 |
+
+With the generated netlist, `signoff sim` at tt (vga extracted, the other cells schematic) reads
+function out_db 0.0017 dB, atest peak_error_mv 4.40 mV and track_mv 0.0007 mV, and test_exit
+step_db 0.104 dB. The hand-placed inverters that the flow's netlist replaced read 0.098 dB on
+test_exit in the same conditions, so the jump of VC when TEST falls grew from 1.74 to 1.86 mV.
+In both netlists s2b comes one inverting stage after s2, and the cause of the difference has not
+been traced. It is well inside the 0.5 dB of test_exit_step.
+
 ## Testbenches
 
 The testbenches in benches/ are plain ngspice decks that drive the channel through
@@ -238,7 +291,7 @@ Testbenches and measurements).
 | dc_step | 5 mV differential DC step at the input, maximum gain | residual_mv |
 | vga_gain (signoff/vga.toml) | one drawn vga cell driven through 1 kohm and loaded by a second, AC at VC = VDD and VC = 0 | gain_db, f3db_mhz, gain_min_db |
 
-Three planted faults check that the checks catch real slips; tests/faults holds each as a patch
+Four planted faults check that the checks catch real slips; tests/faults holds each as a patch
 that signoff applies to a copy, and tests/faults/make_patches.sh writes them.
 
 | fault | slip | caught by |
@@ -246,3 +299,4 @@ that signoff applies to a copy, and tests/faults/make_patches.sh writes them.
 | servo_sign | the servo's integrator resistors crossed | row servo_recovery |
 | shunt_length | the last gain shunt sized 1.3 um long for 0.13 um, in the schematic and the layout script | row slope_ratio |
 | degeneration_open | the degeneration resistor's bridge loop in the layout script one bridge short | LVS of signoff/vga.toml |
+| s3_polarity | S3 and its complement decoded with the wrong polarity in rtl/test_ctrl.sv | row logic_bench |
