@@ -90,6 +90,7 @@ def measure():
 
     log = folder / "timing.log"
     environment = dict(os.environ, FLOW_RESULTS=str(results))
+    environment.setdefault("FLOW_HOME", "/opt/orfs/flow")
     with open(log, "w") as stream:
         try:
             result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash",
