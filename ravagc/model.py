@@ -1,11 +1,4 @@
-"""Behavioural model of the closed channel, with parameters from block simulations at one corner.
-
-The channel is modelled block by block: the input network and both VGA cells (a gain table
-against VC), the peak detector (a charging characteristic, the bleed and the fast discharge on
-the hold capacitance), the loop filter (its output current against error and VC on the VC node's
-capacitance), and the offset servo (an integrator whose high-pass corner scales with the VGA
-gain). run_envelope steps the 1 MHz envelope; run_waveform steps any sampled input.
-"""
+"""Behavioural model of the closed channel, block by block, from block simulations at one corner."""
 
 import bisect
 import json
@@ -390,14 +383,22 @@ class _Curve:
         return self.ys[i] + self.slopes[i] * (x - self.xs[i]), self.slopes[i]
 
 
-def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None):
+def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None, test=OPEN_PIN_LEVEL,
+                 vforce=0.0):
     """Output Vpp against time for a 1 MHz input whose Vpp is held from each sample to the next.
 
     The loop starts settled on the first input level unless vc_start or venv_start are given.
-    Returns the output Vpp at each of times; the VC and VENV traces are in run_envelope.last.
+    In test mode (test = 1) the loop filter is off and VC is VFORCE. Returns the output Vpp at
+    each of times; the VC, VENV and ATEST traces are in run_envelope.last.
     """
     times, input_vpp = _check_times(times, input_vpp)
     p = parameters
+    mode = controls(test)
+    if mode["s2"]:
+        vc_start = vforce
+        if venv_start is None:
+            output = output_swing(p, input_vpp[0], vforce)
+            venv_start = settled_venv(p, output / 4) if output > 0 else p.vcm
     count = max(int(math.ceil((times[-1] - times[0]) / ENVELOPE_STEP)), 1)
     grid = np.linspace(times[0], times[-1], count + 1)
     amplitude = _held(times, input_vpp, grid)
@@ -439,10 +440,12 @@ def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None):
             venv = min(venv, base + peak - shift - onset)
 
         # loop filter on VC
-        capacitance = fixed_capacitance + gates(vc)
-        vc += dt * loop_filter_current(p, venv - p.vref, vc) / capacitance
-        vc = min(max(vc, 0.0), p.vdd)
-    run_envelope.last = {"time": grid, "vc": vc_trace, "venv": venv_trace}
+        if mode["en"]:
+            capacitance = fixed_capacitance + gates(vc)
+            vc += dt * loop_filter_current(p, venv - p.vref, vc) / capacitance
+            vc = min(max(vc, 0.0), p.vdd)
+    run_envelope.last = {"time": grid, "vc": vc_trace, "venv": venv_trace,
+                         "atest": venv_trace if mode["s3"] else np.full(grid.size, np.nan)}
     return np.interp(times, grid, out)
 
 
@@ -457,18 +460,23 @@ def _start(parameters, input_vpp, vc_start, venv_start):
     return vc_start, venv_start
 
 
-def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_seed=None):
+def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_seed=None,
+                 test=OPEN_PIN_LEVEL, vforce=0.0):
     """Differential output waveform for a sampled differential input.
 
     The loop starts from VC = 0 with the hold node at VCM, as after power-up, unless vc_start
     and venv_start are given. The detector acts on the instantaneous outputs and is stepped at
     10 ns or finer within each input step; the loop filter and the cells' gain follow VC every
-    100 ns on the mean VENV of that interval. With noise_seed, white input noise of the .noise
-    density is added over the Nyquist band of the input steps. The VC and VENV traces are in
-    run_waveform.last.
+    100 ns on the mean VENV of that interval. In test mode (test = 1) the loop filter is off and
+    VC is VFORCE. With noise_seed, white input noise of the .noise density is added over the
+    Nyquist band of the input steps. The VC, VENV and ATEST traces are in run_waveform.last.
     """
     times, vin = _check_times(times, vin)
     p = parameters
+    mode = controls(test)
+    if mode["s2"]:
+        vc_start = vforce
+    loop_on = bool(mode["en"])
     if noise_seed is not None:
         rng = np.random.default_rng(noise_seed)
         step = float(np.median(np.diff(times)))
@@ -553,14 +561,16 @@ def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_se
         vout = next_out
         elapsed += dt
         venv_area += venv * dt
-        if elapsed >= CONTROL_STEP:
+        if elapsed >= CONTROL_STEP and loop_on:
             error = venv_area / elapsed - vref
             vc += elapsed * loop_filter_current(p, error, vc) / (fixed_capacitance + gates(vc))
             vc = min(max(vc, 0.0), vdd)
             forward = gain(vc)
             elapsed = 0.0
             venv_area = 0.0
-    run_waveform.last = {"time": times, "vc": np.array(vc_trace), "venv": np.array(venv_trace)}
+    venv_trace = np.array(venv_trace)
+    run_waveform.last = {"time": times, "vc": np.array(vc_trace), "venv": venv_trace,
+                         "atest": venv_trace if mode["s3"] else np.full(venv_trace.size, np.nan)}
     return np.array(out)
 
 

@@ -267,15 +267,16 @@ def measure():
     parameters = extract(folder, corner, vdd)
     parameters.save(folder / "model_parameters.json")
 
-    start = time.perf_counter()
-    predicted = model_levels(parameters)
-    settle_s = time.perf_counter() - start
-    vc, gain_db = model.gain_curve(parameters)
     try:
+        start = time.perf_counter()
+        predicted = model_levels(parameters)
+        settle_s = time.perf_counter() - start
+        vc, gain_db = model.gain_curve(parameters)
         ratio = model.slope_ratio(vc, gain_db)
         lf = loop_filter_figures(parameters)
+        speed_s = waveform_speed(parameters)
     except model.ParameterError as failure:
-        raise MeasureError(str(failure)) from None
+        raise MeasureError(f"model: {failure}") from None
 
     spice.run("regulation", spice.compose("benches/regulation.sp", {}))
     channel = post.regulation(folder)
@@ -294,7 +295,7 @@ def measure():
         "servo_corner_khz": model.servo_corner(parameters, model.vga_gain(parameters, vdd)) / 1e3,
         "input_nv": parameters.input_noise * 1e9,
         "model_settle_s": settle_s,
-        "model_1ms_s": waveform_speed(parameters),
+        "model_1ms_s": speed_s,
         "ngspice_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     })
     return figures

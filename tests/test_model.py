@@ -329,3 +329,15 @@ def test_charging_known_answer(tmp_path):
     x, charge = model_bench.charging(tmp_path)
     assert charge[-1] == pytest.approx(60e-3 * 50e-6, rel=1e-3)
     assert charge[0] == 0.0
+
+
+def test_test_mode_holds_vforce_and_routes_the_hold_node():
+    parameters = hand_set()
+    times = np.linspace(0.0, 20e-6, 201)
+    output = model.run_envelope(parameters, times, np.full(times.size, 0.08), test=1, vforce=0.9)
+    trace = model.run_envelope.last
+    assert np.all(trace["vc"] == 0.9)
+    assert np.array_equal(trace["atest"], trace["venv"])
+    assert output[-1] == pytest.approx(0.08 * model.channel_gain(parameters, 0.9), rel=1e-9)
+    model.run_envelope(parameters, times, np.full(times.size, 0.08))
+    assert np.all(np.isnan(model.run_envelope.last["atest"]))
