@@ -256,6 +256,27 @@ Channel
   loop filter (1.3 mV) and the detector (1.1 mV) as the terms. With the CMFB and loop filter fixes
   above the sigma is 0.19 dB (-0.38 to +0.43 dB).
 
+Model
+-----
+
+- The first model bench run failed at once. ngspice echoes each deck's title line into its log,
+  and the detector deck's title named the detector's error, which the scan of the log for errors
+  took as a failed run. The titles in benches/model no longer use the word.
+- In the waveform model the hold node climbed up to 12 mV above the output peak. With a charging
+  law that saturates within a fraction of a millivolt, one explicit 10 ns step moved VENV by 20
+  mV. A charging step now stops where the DC charging current turns on, in the waveform and the
+  envelope model alike.
+- settle() found no detector balance at 20 mVpp and VC = VDD, because the linear gain table gives
+  several volts of output there. The output is now held at the limit of the cells' DC transfer at
+  maximum gain (0.80 V differential peak at tt), which also keeps VENV from charging to a level
+  the channel cannot reach after a step up.
+- Below the floor the loop filter's table crosses zero a second time far above the balance, where
+  the armed hold sources current again. The balance is the falling crossing nearest zero error.
+- The waveform model first took 1.75 s for a 1 ms record at 20 ns steps, most of it in table
+  lookups. Evenly sampled curves are now read by index, the detector is substepped only while an
+  output is near the hold node, and the loop filter and the gain follow VC every 100 ns on the
+  interval's mean VENV: about 0.3 s on an idle machine.
+
 Testbenches and measurements
 ----------------------------
 

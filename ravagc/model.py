@@ -217,17 +217,36 @@ def average_charge(parameters, headroom, peak, shift):
     return float(np.mean(charge_current(parameters, overdrive)))
 
 
-def _bisect(function, low, high, iterations=60):
-    """Root of a function that rises from low to high (values of opposite sign at the ends)."""
-    f_low = function(low)
+def _bisect(function, low, high, iterations=60, tolerance=1e-12):
+    """Root of a function that rises from low to high (values of opposite sign at the ends).
+
+    Regula falsi with the Illinois step, which keeps the bracket and converges in a few tens of
+    evaluations on the smooth curves here; it stops once the bracket is under tolerance.
+    """
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    side = 0
     for _ in range(iterations):
-        middle = 0.5 * (low + high)
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
         f_middle = function(middle)
+        if f_middle == 0:
+            return middle
         if (f_middle > 0) == (f_low > 0):
             low, f_low = middle, f_middle
+            if side == -1:
+                f_high /= 2
+            side = -1
         else:
-            high = middle
-    return 0.5 * (low + high)
+            high, f_high = middle, f_middle
+            if side == 1:
+                f_low /= 2
+            side = 1
+        if high - low < tolerance:
+            break
+    return (low * f_high - high * f_low) / (f_high - f_low)
 
 
 def settled_venv(parameters, peak):
@@ -241,7 +260,7 @@ def settled_venv(parameters, peak):
     low, high = parameters.vcm - 0.1, top + 0.1
     if balance(low) > 0 or balance(high) < 0:
         raise ParameterError("the detector's charge and release currents do not balance")
-    return _bisect(balance, low, high)
+    return _bisect(balance, low, high, tolerance=1e-9)
 
 
 def envelope_shift(parameters, peak, error):
@@ -253,7 +272,7 @@ def envelope_shift(parameters, peak, error):
     def excess(shift):
         return target - average_charge(parameters, error, peak, shift)
 
-    return _bisect(excess, -0.1, 0.1)
+    return _bisect(excess, -0.1, 0.1, tolerance=1e-9)
 
 
 # loop filter
@@ -320,7 +339,7 @@ def settle_vc(parameters, input_vpp):
         return 0.0
     if current(parameters.vdd) < 0:
         return parameters.vdd
-    return _bisect(current, 0.0, parameters.vdd, iterations=50)
+    return _bisect(current, 0.0, parameters.vdd, tolerance=1e-9)
 
 
 def _held(times, values, grid):
@@ -598,4 +617,4 @@ def waveform_shift(parameters, peak, error, duration=20e-6):
             trace[n] = venv
         return base + peak - float(np.mean(trace[last]))
 
-    return _bisect(lambda shift: mean_error(shift) - error, -0.1, 0.1, iterations=30)
+    return _bisect(lambda shift: mean_error(shift) - error, -0.1, 0.1, iterations=30, tolerance=1e-7)

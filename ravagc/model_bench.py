@@ -297,6 +297,8 @@ def measure():
         "model_settle_s": settle_s,
         "model_1ms_s": speed_s,
         "ngspice_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+        "bench_cpu_s": (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                        + resource.getrusage(resource.RUSAGE_SELF).ru_utime),
     })
     return figures
 

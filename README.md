@@ -236,13 +236,55 @@ Testbenches and measurements).
 | atest | test mode at two output amplitudes | track_mv, peak_error_mv |
 | test_exit | TEST falls with VFORCE at 0.55 VDD | step_db |
 | dc_step | 5 mV differential DC step at the input, maximum gain | residual_mv |
+| model | block testbenches in benches/model give the model's parameters; the model's settled amplitude is compared with the regulation staircase on transistors (Model) | agreement_db, slope_ratio |
 | vga_gain (signoff/vga.toml) | one drawn vga cell driven through 1 kohm and loaded by a second, AC at VC = VDD and VC = 0 | gain_db, f3db_mhz, gain_min_db |
 
-Three planted faults check that the checks catch real slips; tests/faults holds each as a patch
-that signoff applies to a copy, and tests/faults/make_patches.sh writes them.
+Four planted faults check that the checks catch real slips; tests/faults holds each as a patch
+that signoff applies to a copy, and tests/faults/make_patches.sh writes them. The shunt fault is
+planted twice, once for the transistor gain sweep and once for the model's gain curve.
 
 | fault | slip | caught by |
 |---|---|---|
 | servo_sign | the servo's integrator resistors crossed | row servo_recovery |
 | shunt_length | the last gain shunt sized 1.3 um long for 0.13 um, in the schematic and the layout script | row slope_ratio |
+| shunt_length_model | the same patch | row model_slope_ratio |
 | degeneration_open | the degeneration resistor's bridge loop in the layout script one bridge short | LVS of signoff/vga.toml |
+
+## Model
+
+ravagc/model.py is a behavioural model of the closed channel for the records that are too long
+for transistors (acquisition sweeps, a 52-tone input). It is written block by block, and every
+parameter comes from a block testbench at the corner being judged. The model command bench
+(`python3 -m ravagc.model_bench`) runs the four decks of benches/model through signoff's header
+and cells, so the vga is its extracted netlist, writes the parameters to model_parameters.json in
+its run folder, and then runs the regulation staircase on transistors at the same corner.
+
+| block | testbench | what the model takes from it |
+|---|---|---|
+| input network, vga cells | forward.sp | each cell's DC gain at 41 VC levels in the channel's loads, the cascade's -3 dB point and output limit at VC = VDD, the output common mode, the shunt gates' capacitance on VC |
+| servo | servo.sp | R_int, C_int, the servo weight k and the input loss of servo_net, the output offset with the servo closed, and the input noise from .noise at maximum gain |
+| peak detector | detector.sp | charging current against the input's overdrive above VENV, bleed and fast discharge against VENV, the hold capacitance, and e, VREF and VCM from a 200 mVpp sine behind the second vga's output impedance |
+| loop filter | loop_filter.sp | output current against VENV - VREF (0.25 mV steps within 6 mV, 5 mV steps out to 150 mV) at 41 VC levels, which holds Gm, the finite gain, the offset, the boost and the armed floor hold, and the output capacitance with C_loop |
+
+The loop settles where the loop filter's current is zero. VENV then sits at VREF plus the loop
+filter's balance error at that VC, and also at VCM plus the output common-mode offset plus the
+single-ended peak less e, so the settled output is 4 (VREF - VCM + e + balance error - common-mode
+offset) in Vpp. For example at tt we have VREF - VCM = 45.81 mV, e = 4.26 mV, a common-mode offset
+of 0.03 mV, and a balance error from +0.07 mV at 320 mVpp (VC = 0.68 V) to -0.07 mV at 20 mVpp
+(VC = 0.93 V). The detector's DC charging law is shifted
+so that the model reproduces the measured e at 200 mVpp: once averaged over a half period for the
+envelope model, and once acting on the instantaneous output for the waveform model. The servo is
+an integrator whose high-pass corner is A k /(2 pi R_int C_int) for the cells' gain A.
+
+| function | returns |
+|---|---|
+| `Parameters.load(path)`, `Parameters.save(path)` | the parameters as JSON; a missing, garbled or incomplete file raises ParameterError |
+| `settle(parameters, input_vpp)` | settled differential output in Vpp for a steady 1 MHz input |
+| `run_envelope(parameters, times, input_vpp)` | output Vpp at each time for a 1 MHz input whose Vpp is held from each sample to the next, stepped at 50 ns from the state settled on the first level |
+| `run_waveform(parameters, times, vin)` | differential output for any sampled differential input, from VC = 0 unless vc_start is given; about 0.3 s for a 1 ms record at 20 ns steps |
+| `MODE_TABLE` | the test-mode decode of ravagc/modes.py; `test=1, vforce=V` opens the loop in both run functions, and ATEST is VENV |
+
+The model leaves out the loop filter's mirror poles (1 to 10 deg of lag at 200 kHz), arms the
+floor hold at once instead of through its arm capacitor, and treats the cells as linear up to a
+hard output limit.
+
