@@ -518,8 +518,10 @@ def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_se
     base = p.vcm + p.output_cm_offset - p.charge_shift_waveform
     pole = 2 * math.pi * p.cascade_pole_hz
     servo_rate = 1.0 / (p.r_int * p.c_int)
-    vref, vdd, c_hold = p.vref, p.vdd, p.hold_capacitance
-    loss, weight, offset, limit = p.input_loss, p.servo_weight, p.output_offset, p.output_limit
+    base = float(base)
+    vref, vdd, c_hold = float(p.vref), float(p.vdd), float(p.hold_capacitance)
+    loss, weight, offset, limit = (float(value) for value in
+                                   (p.input_loss, p.servo_weight, p.output_offset, p.output_limit))
     vin = vin.tolist()
     steps = np.diff(times).tolist()
     follow = [1 - math.exp(-pole * dt) for dt in steps]

@@ -264,8 +264,12 @@ def measure():
     vdd = float(_environment("SIGNOFF_VDD"))
     for deck in DECKS:
         spice.run(deck, spice.compose(f"benches/model/{deck}.sp", {}))
-    parameters = extract(folder, corner, vdd)
-    parameters.save(folder / "model_parameters.json")
+    # The model runs on the saved file, as the long records do.
+    extract(folder, corner, vdd).save(folder / "model_parameters.json")
+    try:
+        parameters = model.Parameters.load(folder / "model_parameters.json")
+    except model.ParameterError as failure:
+        raise MeasureError(str(failure)) from None
 
     try:
         start = time.perf_counter()
