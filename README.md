@@ -284,7 +284,30 @@ an integrator whose high-pass corner is A k /(2 pi R_int C_int) for the cells' g
 | `run_waveform(parameters, times, vin)` | differential output for any sampled differential input, from VC = 0 unless vc_start is given; about 0.3 s for a 1 ms record at 20 ns steps |
 | `MODE_TABLE` | the test-mode decode of ravagc/modes.py; `test=1, vforce=V` opens the loop in both run functions, and ATEST is VENV |
 
+The figures below are from `signoff sim signoff/ravagc.toml model --corner C --samples 0` at each
+corner on commit 3515e04, with the vga simulated from its extraction and every other cell from its
+schematic. agreement_db is the largest difference over the five levels of the regulation staircase
+between the model and the transistors (the specification's limit is 0.5 dB), and slope_ratio is
+from the model's gain curve. The loop filter's DC gain is read from the balance error's slope
+against VC in the loop filter table, at the table's levels from 0.35 to 1.0 V. The CPU time is the
+whole bench, block testbenches and staircase included.
+
+| corner | agreement_db | slope_ratio | loop filter DC gain, lowest (at VC) | at 0.5 / 0.65 / 0.8 / 0.95 V (dB) | e (mV) | servo corner at VC = VDD (kHz) | input noise (nV/rtHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.024 | 1.391 | 56.5 (0.99 V) | 69.8 / 67.3 / 66.0 / 59.5 | 4.26 | 85 | 10.1 | 163 |
+| ss_cold | 0.024 | 1.398 | 25.5 (1.00 V) | 78.9 / 64.5 / 61.2 / 47.0 | 4.31 | 65 | 9.5 | 215 |
+| ss_hot | 0.044 | 1.607 | 13.0 (1.00 V) | 64.0 / 61.7 / 58.5 / 28.6 | 4.53 | 46 | 14.4 | 187 |
+| ff_cold | 0.023 | 1.320 | 64.4 (0.99 V) | 80.4 / 71.1 / 69.6 / 66.0 | 4.28 | 117 | 7.8 | 235 |
+| ff_hot | 0.062 | 1.442 | 57.8 (0.36 V) | 59.6 / 61.0 / 61.6 / 61.5 | 4.04 | 90 | 11.4 | 193 |
+
+The loop filter's gain falls below the plan's 50 dB near VC = 1.0 V at the 1.08 V corners, as
+recorded in Design failures (Loop filter). With the planted shunt fault applied to a copy and the
+layout rebuilt, the model's slope ratio at tt reads 2.60 (limit 2) and agreement_db 0.039 dB.
+
 The model leaves out the loop filter's mirror poles (1 to 10 deg of lag at 200 kHz), arms the
 floor hold at once instead of through its arm capacitor, and treats the cells as linear up to a
-hard output limit.
+hard output limit. Its steps therefore settle faster than the transistors': at ff_cold the
+envelope model takes 0.5 to 1.7 us to come within 1.5 dB after the 20 dB steps of the settling
+testbench (run_envelope on the ff_cold parameters), where the transistors take 1.8 to 5.4 us over
+the corners. Use it for settled levels and long records, not for settling times.
 
