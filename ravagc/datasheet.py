@@ -49,6 +49,8 @@ PARAMETERS = [
     ("Gain step at test-mode exit", "VFORCE at 0.55 VDD", ["test_exit_step"], CHANNEL),
     ("Model against transistors, settled output", "20 to 320 mVpp in", ["model_agreement"],
      "model and transistors"),
+    ("Gain-control slope of the model, largest over smallest", "model gain curve from the block testbenches",
+     ["model_slope_ratio"], "model"),
     ("Test logic, bench mismatches", "every TEST level", ["logic_bench"], "Icarus, RTL"),
     ("Test logic, unknown outputs after power-up", "TEST open", ["logic_reset"], "Icarus, RTL"),
     ("Test logic, worst slack", "slow corner, 5% derate, 100 ns virtual clock", ["flow_slack_slow"],

@@ -289,14 +289,79 @@ Testbenches and measurements).
 | atest | test mode at two output amplitudes | track_mv, peak_error_mv |
 | test_exit | TEST falls with VFORCE at 0.55 VDD | step_db |
 | dc_step | 5 mV differential DC step at the input, maximum gain | residual_mv |
+| model | block testbenches in benches/model give the model's parameters; the model's settled amplitude is compared with the regulation staircase on transistors (Model) | agreement_db, slope_ratio |
 | vga_gain (signoff/vga.toml) | one drawn vga cell driven through 1 kohm and loaded by a second, AC at VC = VDD and VC = 0 | gain_db, f3db_mhz, gain_min_db |
 
 Four planted faults check that the checks catch real slips; tests/faults holds each as a patch
-that signoff applies to a copy, and tests/faults/make_patches.sh writes them.
+that signoff applies to a copy, and tests/faults/make_patches.sh writes them. The shunt fault is
+planted twice, once for the transistor gain sweep and once for the model's gain curve.
 
 | fault | slip | caught by |
 |---|---|---|
 | servo_sign | the servo's integrator resistors crossed | row servo_recovery |
 | shunt_length | the last gain shunt sized 1.3 um long for 0.13 um, in the schematic and the layout script | row slope_ratio |
+| shunt_length_model | the same patch | row model_slope_ratio |
 | degeneration_open | the degeneration resistor's bridge loop in the layout script one bridge short | LVS of signoff/vga.toml |
 | s3_polarity | S3 and its complement decoded with the wrong polarity in rtl/test_ctrl.sv | row logic_bench |
+
+## Model
+
+ravagc/model.py is a behavioural model of the closed channel for the records that are too long
+for transistors (acquisition sweeps, a 52-tone input). It is written block by block, and every
+parameter comes from a block testbench at the corner being judged. The model command bench
+(`python3 -m ravagc.model_bench`) runs the four decks of benches/model through signoff's header
+and cells, so the vga is its extracted netlist, writes the parameters to model_parameters.json in
+its run folder, and then runs the regulation staircase on transistors at the same corner.
+
+| block | testbench | what the model takes from it |
+|---|---|---|
+| input network, vga cells | forward.sp | each cell's DC gain at 41 VC levels in the channel's loads, the cascade's -3 dB point and output limit at VC = VDD, the output common mode, the shunt gates' capacitance on VC |
+| servo | servo.sp | R_int, C_int, the servo weight k and the input loss of servo_net, the output offset with the servo closed, and the input noise from .noise at maximum gain |
+| peak detector | detector.sp | charging current against the input's overdrive above VENV, bleed and fast discharge against VENV, the hold capacitance, and e, VREF and VCM from a 200 mVpp sine behind the second vga's output impedance |
+| loop filter | loop_filter.sp | output current against VENV - VREF (0.25 mV steps within 6 mV, 5 mV steps out to 150 mV) at 41 VC levels, which holds Gm, the finite gain, the offset, the boost and the armed floor hold, and the output capacitance with C_loop |
+
+The loop settles where the loop filter's current is zero. VENV then sits at VREF plus the loop
+filter's balance error at that VC, and also at VCM plus the output common-mode offset plus the
+single-ended peak less e, so the settled output is 4 (VREF - VCM + e + balance error - common-mode
+offset) in Vpp. For example at tt we have VREF - VCM = 45.81 mV, e = 4.26 mV, a common-mode offset
+of 0.03 mV, and a balance error from +0.07 mV at 320 mVpp (VC = 0.68 V) to -0.07 mV at 20 mVpp
+(VC = 0.93 V). The detector's DC charging law is shifted
+so that the model reproduces the measured e at 200 mVpp: once averaged over a half period for the
+envelope model, and once acting on the instantaneous output for the waveform model. The servo is
+an integrator whose high-pass corner is A k /(2 pi R_int C_int) for the cells' gain A.
+
+| function | returns |
+|---|---|
+| `Parameters.load(path)`, `Parameters.save(path)` | the parameters as JSON; a missing, garbled or incomplete file raises ParameterError |
+| `settle(parameters, input_vpp)` | settled differential output in Vpp for a steady 1 MHz input |
+| `run_envelope(parameters, times, input_vpp)` | output Vpp at each time for a 1 MHz input whose Vpp is held from each sample to the next, stepped at 50 ns from the state settled on the first level |
+| `run_waveform(parameters, times, vin)` | differential output for any sampled differential input, from VC = 0 unless vc_start is given; about 0.3 s for a 1 ms record at 20 ns steps |
+| `MODE_TABLE` | the test-mode decode of ravagc/modes.py; `test=1, vforce=V` opens the loop in both run functions, and ATEST is VENV |
+
+The figures below are from `signoff sim signoff/ravagc.toml model --corner C --samples 0` at each
+corner on commit 3515e04, with the vga simulated from its extraction and every other cell from its
+schematic. agreement_db is the largest difference over the five levels of the regulation staircase
+between the model and the transistors (the specification's limit is 0.5 dB), and slope_ratio is
+from the model's gain curve. The loop filter's DC gain is read from the balance error's slope
+against VC in the loop filter table, at the table's levels from 0.35 to 1.0 V. The CPU time is the
+whole bench, block testbenches and staircase included.
+
+| corner | agreement_db | slope_ratio | loop filter DC gain, lowest (at VC) | at 0.5 / 0.65 / 0.8 / 0.95 V (dB) | e (mV) | servo corner at VC = VDD (kHz) | input noise (nV/rtHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.024 | 1.391 | 56.5 (0.99 V) | 69.8 / 67.3 / 66.0 / 59.5 | 4.26 | 85 | 10.1 | 163 |
+| ss_cold | 0.024 | 1.398 | 25.5 (1.00 V) | 78.9 / 64.5 / 61.2 / 47.0 | 4.31 | 65 | 9.5 | 215 |
+| ss_hot | 0.044 | 1.607 | 13.0 (1.00 V) | 64.0 / 61.7 / 58.5 / 28.6 | 4.53 | 46 | 14.4 | 187 |
+| ff_cold | 0.023 | 1.320 | 64.4 (0.99 V) | 80.4 / 71.1 / 69.6 / 66.0 | 4.28 | 117 | 7.8 | 235 |
+| ff_hot | 0.062 | 1.442 | 57.8 (0.36 V) | 59.6 / 61.0 / 61.6 / 61.5 | 4.04 | 90 | 11.4 | 193 |
+
+The loop filter's gain falls below the plan's 50 dB near VC = 1.0 V at the 1.08 V corners, as
+recorded in Design failures (Loop filter). With the planted shunt fault applied to a copy and the
+layout rebuilt, the model's slope ratio at tt reads 2.60 (limit 2) and agreement_db 0.039 dB.
+
+The model leaves out the loop filter's mirror poles (1 to 10 deg of lag at 200 kHz), arms the
+floor hold at once instead of through its arm capacitor, and treats the cells as linear up to a
+hard output limit. Its steps therefore settle faster than the transistors': at ff_cold the
+envelope model takes 0.5 to 1.7 us to come within 1.5 dB after the 20 dB steps of the settling
+testbench (run_envelope on the ff_cold parameters), where the transistors take 1.8 to 5.4 us over
+the corners. Use it for settled levels and long records, not for settling times.
+
