@@ -1,11 +1,4 @@
-"""Behavioural model of the closed channel, with parameters from block simulations at one corner.
-
-The channel is modelled block by block: the input network and both VGA cells (a gain table
-against VC), the peak detector (a charging characteristic, the bleed and the fast discharge on
-the hold capacitance), the loop filter (its output current against error and VC on the VC node's
-capacitance), and the offset servo (an integrator whose high-pass corner scales with the VGA
-gain). run_envelope steps the 1 MHz envelope; run_waveform steps any sampled input.
-"""
+"""Behavioural model of the closed channel, block by block, from block simulations at one corner."""
 
 import bisect
 import json
@@ -224,17 +217,36 @@ def average_charge(parameters, headroom, peak, shift):
     return float(np.mean(charge_current(parameters, overdrive)))
 
 
-def _bisect(function, low, high, iterations=60):
-    """Root of a function that rises from low to high (values of opposite sign at the ends)."""
-    f_low = function(low)
+def _bisect(function, low, high, iterations=60, tolerance=1e-12):
+    """Root of a function that rises from low to high (values of opposite sign at the ends).
+
+    Regula falsi with the Illinois step, which keeps the bracket and converges in a few tens of
+    evaluations on the smooth curves here; it stops once the bracket is under tolerance.
+    """
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    side = 0
     for _ in range(iterations):
-        middle = 0.5 * (low + high)
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
         f_middle = function(middle)
+        if f_middle == 0:
+            return middle
         if (f_middle > 0) == (f_low > 0):
             low, f_low = middle, f_middle
+            if side == -1:
+                f_high /= 2
+            side = -1
         else:
-            high = middle
-    return 0.5 * (low + high)
+            high, f_high = middle, f_middle
+            if side == 1:
+                f_low /= 2
+            side = 1
+        if high - low < tolerance:
+            break
+    return (low * f_high - high * f_low) / (f_high - f_low)
 
 
 def settled_venv(parameters, peak):
@@ -248,7 +260,7 @@ def settled_venv(parameters, peak):
     low, high = parameters.vcm - 0.1, top + 0.1
     if balance(low) > 0 or balance(high) < 0:
         raise ParameterError("the detector's charge and release currents do not balance")
-    return _bisect(balance, low, high)
+    return _bisect(balance, low, high, tolerance=1e-9)
 
 
 def envelope_shift(parameters, peak, error):
@@ -260,7 +272,7 @@ def envelope_shift(parameters, peak, error):
     def excess(shift):
         return target - average_charge(parameters, error, peak, shift)
 
-    return _bisect(excess, -0.1, 0.1)
+    return _bisect(excess, -0.1, 0.1, tolerance=1e-9)
 
 
 # loop filter
@@ -327,7 +339,7 @@ def settle_vc(parameters, input_vpp):
         return 0.0
     if current(parameters.vdd) < 0:
         return parameters.vdd
-    return _bisect(current, 0.0, parameters.vdd, iterations=50)
+    return _bisect(current, 0.0, parameters.vdd, tolerance=1e-9)
 
 
 def _held(times, values, grid):
@@ -390,14 +402,22 @@ class _Curve:
         return self.ys[i] + self.slopes[i] * (x - self.xs[i]), self.slopes[i]
 
 
-def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None):
+def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None, test=OPEN_PIN_LEVEL,
+                 vforce=0.0):
     """Output Vpp against time for a 1 MHz input whose Vpp is held from each sample to the next.
 
     The loop starts settled on the first input level unless vc_start or venv_start are given.
-    Returns the output Vpp at each of times; the VC and VENV traces are in run_envelope.last.
+    In test mode (test = 1) the loop filter is off and VC is VFORCE. Returns the output Vpp at
+    each of times; the VC, VENV and ATEST traces are in run_envelope.last.
     """
     times, input_vpp = _check_times(times, input_vpp)
     p = parameters
+    mode = controls(test)
+    if mode["s2"]:
+        vc_start = vforce
+        if venv_start is None:
+            output = output_swing(p, input_vpp[0], vforce)
+            venv_start = settled_venv(p, output / 4) if output > 0 else p.vcm
     count = max(int(math.ceil((times[-1] - times[0]) / ENVELOPE_STEP)), 1)
     grid = np.linspace(times[0], times[-1], count + 1)
     amplitude = _held(times, input_vpp, grid)
@@ -439,10 +459,12 @@ def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None):
             venv = min(venv, base + peak - shift - onset)
 
         # loop filter on VC
-        capacitance = fixed_capacitance + gates(vc)
-        vc += dt * loop_filter_current(p, venv - p.vref, vc) / capacitance
-        vc = min(max(vc, 0.0), p.vdd)
-    run_envelope.last = {"time": grid, "vc": vc_trace, "venv": venv_trace}
+        if mode["en"]:
+            capacitance = fixed_capacitance + gates(vc)
+            vc += dt * loop_filter_current(p, venv - p.vref, vc) / capacitance
+            vc = min(max(vc, 0.0), p.vdd)
+    run_envelope.last = {"time": grid, "vc": vc_trace, "venv": venv_trace,
+                         "atest": venv_trace if mode["s3"] else np.full(grid.size, np.nan)}
     return np.interp(times, grid, out)
 
 
@@ -457,18 +479,23 @@ def _start(parameters, input_vpp, vc_start, venv_start):
     return vc_start, venv_start
 
 
-def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_seed=None):
+def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_seed=None,
+                 test=OPEN_PIN_LEVEL, vforce=0.0):
     """Differential output waveform for a sampled differential input.
 
     The loop starts from VC = 0 with the hold node at VCM, as after power-up, unless vc_start
     and venv_start are given. The detector acts on the instantaneous outputs and is stepped at
     10 ns or finer within each input step; the loop filter and the cells' gain follow VC every
-    100 ns on the mean VENV of that interval. With noise_seed, white input noise of the .noise
-    density is added over the Nyquist band of the input steps. The VC and VENV traces are in
-    run_waveform.last.
+    100 ns on the mean VENV of that interval. In test mode (test = 1) the loop filter is off and
+    VC is VFORCE. With noise_seed, white input noise of the .noise density is added over the
+    Nyquist band of the input steps. The VC, VENV and ATEST traces are in run_waveform.last.
     """
     times, vin = _check_times(times, vin)
     p = parameters
+    mode = controls(test)
+    if mode["s2"]:
+        vc_start = vforce
+    loop_on = bool(mode["en"])
     if noise_seed is not None:
         rng = np.random.default_rng(noise_seed)
         step = float(np.median(np.diff(times)))
@@ -491,8 +518,10 @@ def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_se
     base = p.vcm + p.output_cm_offset - p.charge_shift_waveform
     pole = 2 * math.pi * p.cascade_pole_hz
     servo_rate = 1.0 / (p.r_int * p.c_int)
-    vref, vdd, c_hold = p.vref, p.vdd, p.hold_capacitance
-    loss, weight, offset, limit = p.input_loss, p.servo_weight, p.output_offset, p.output_limit
+    base = float(base)
+    vref, vdd, c_hold = float(p.vref), float(p.vdd), float(p.hold_capacitance)
+    loss, weight, offset, limit = (float(value) for value in
+                                   (p.input_loss, p.servo_weight, p.output_offset, p.output_limit))
     vin = vin.tolist()
     steps = np.diff(times).tolist()
     follow = [1 - math.exp(-pole * dt) for dt in steps]
@@ -553,14 +582,16 @@ def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_se
         vout = next_out
         elapsed += dt
         venv_area += venv * dt
-        if elapsed >= CONTROL_STEP:
+        if elapsed >= CONTROL_STEP and loop_on:
             error = venv_area / elapsed - vref
             vc += elapsed * loop_filter_current(p, error, vc) / (fixed_capacitance + gates(vc))
             vc = min(max(vc, 0.0), vdd)
             forward = gain(vc)
             elapsed = 0.0
             venv_area = 0.0
-    run_waveform.last = {"time": times, "vc": np.array(vc_trace), "venv": np.array(venv_trace)}
+    venv_trace = np.array(venv_trace)
+    run_waveform.last = {"time": times, "vc": np.array(vc_trace), "venv": venv_trace,
+                         "atest": venv_trace if mode["s3"] else np.full(venv_trace.size, np.nan)}
     return np.array(out)
 
 
@@ -588,4 +619,4 @@ def waveform_shift(parameters, peak, error, duration=20e-6):
             trace[n] = venv
         return base + peak - float(np.mean(trace[last]))
 
-    return _bisect(lambda shift: mean_error(shift) - error, -0.1, 0.1, iterations=30)
+    return _bisect(lambda shift: mean_error(shift) - error, -0.1, 0.1, iterations=30, tolerance=1e-7)
