@@ -140,9 +140,10 @@ the input through every 20 dB step within the span and the whole 24 dB span at t
 (doc/records/acquisition.md), and `make ofdm-record` drives the channel with a 52-tone OFDM input
 at both ends of the span and times the model against ngspice (doc/records/ofdm.md). Both compare
 the transistors with the model, whose parameters they take from the model bench at tt, and keep
-their plotted data in build/records. These keep at most `JOBS` simulations (default 2) running. `make blocks` runs the block testbenches in benches/blocks at tt,
-and `make layout-plot` renders doc/plots/vga_layout.png from the GDS with KLayout's Python module
-(set `PYTHON_EXE` to a Python that has it).
+their plotted data in build/records. These keep at most `JOBS` simulations (default 2) running.
+`make blocks` runs the block testbenches in benches/blocks at tt, and `make layout-plot` renders
+doc/plots/vga_layout.png from the GDS with KLayout's Python module (set `PYTHON_EXE` to a Python
+that has it).
 
 ![settled output](doc/plots/settled_output.png)
 ![gain curve](doc/plots/gain_curve.png)
