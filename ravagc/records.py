@@ -332,7 +332,12 @@ def ofdm_record(duration, step=SAMPLE, seed=SEED):
     count = int(round(duration / step))
     times = np.arange(count + 1) * step
     symbols = ofdm_symbols(int(math.ceil(duration / SYMBOL + 1e-9)) + 1, seed)
-    return times, ofdm_waveform(times, symbols)
+    value = ofdm_waveform(times, symbols)
+
+    # The operating point takes the source's value at t = 0 as a DC input, and the offset servo
+    # would hold it for tens of microseconds at low gain, so the record starts at zero.
+    value[0] = 0.0
+    return times, value
 
 
 def rms(times, value):

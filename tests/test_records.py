@@ -88,6 +88,13 @@ def test_symbols_are_qpsk_new_each_symbol_and_fixed_by_the_seed():
     assert not np.array_equal(symbols, records.ofdm_symbols(20, seed=records.SEED + 1))
 
 
+def test_record_starts_at_zero_and_follows_the_waveform_after():
+    times, value = records.ofdm_record(6.4e-6)
+    reference = records.ofdm_waveform(times, records.ofdm_symbols(4))
+    assert value[0] == 0.0 and abs(reference[0]) > 0.1
+    assert np.array_equal(value[1:], reference[1:])
+
+
 def test_waveform_needs_enough_symbols():
     with pytest.raises(MeasureError):
         records.ofdm_waveform([0, 4e-6], records.ofdm_symbols(1))
