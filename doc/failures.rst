@@ -295,6 +295,48 @@ Model
   output is near the hold node, and the loop filter and the gain follow VC every 100 ns on the
   interval's mean VENV: about 0.3 s on an idle machine.
 
+Long records
+------------
+
+The acquisition and 52-tone records (doc/records) compare the transistors at tt, with the vga
+extracted, with the model on the parameters of its own bench at tt. The transistors met the
+settling limit after every step (0.91 to 5.36 us), so what follows are the model's misses and the
+records' own slips.
+
+- After every 20 dB step except those up to 317 and 320 mVpp the model settles 1.2 to 2.4 us
+  sooner than the transistors (0.82 against 3.06 us from 20 to 200 mVpp, 2.95 against 5.36 us from
+  320 to 20 mVpp), and its envelope is up to 8 dB off in the first microseconds. The settled
+  amplitudes agree within 0.07 dB. After a step up the transistors' VENV overshoots VREF by 203 to
+  228 mV, and the loop filter's sink mirror and down boost carry VC 50 to 95 mV below its settled
+  value (0.634 V against 0.729 V after 20 to 200 mVpp), from where it climbs back at the bare OTA
+  rate. In the model VENV overshoots by 122 to 153 mV and VC never falls below its settled value.
+  After a step down the transistors' VC is 43 to 48 mV behind the model's 1.5 us after the step
+  and then overshoots its settled value by 11 to 16 mV, where the model's does not. The model's
+  loop filter is a static table of current against error and VC, without the mirror poles, the
+  sink mirror's overshoot or the boost's turn-on, and is not mended here. A state for the loop
+  filter's output current, fitted to a step transient of the block (the lf_boost testbench), is
+  the first thing to try before the model is used for settling times.
+- The first 52-tone record read the model's output RMS 0.81 dB above the transistors' at the top
+  of the span, with the peaks equal. The PWL source started at 0.28 of its peak, and the operating
+  point took that as a DC input of 44 mV, which the offset servo held. At the low gain of that
+  record the servo's corner is a few kHz, so the output still carried -23 to -12 mV of offset in
+  the measured window, the detector followed the larger polarity, and the loop settled 9 mV lower
+  in VC. The model, which starts with its servo empty, had no such offset. The source now starts
+  at zero: 0.10 dB on RMS.
+- With that fixed, the output peak at the top of the span is 0.59 dB higher on transistors (215.1
+  against 200.9 mV). It is one sample, and the largest peak of each symbol differs by up to 16%
+  either way. At that instant VC is 2.2 mV higher on transistors (0.25 dB of gain), and the
+  channel lags the model by about 5 ns at the upper subcarriers (25 against 14 deg at 6.25 MHz
+  and 37 against 22 deg at 8.125 MHz, from a per-symbol fit at the bottom of the span), because
+  the model's cascade has one pole. The RMS agrees within 0.10 dB at both ends. Not mended.
+- ngspice takes a `>` in a `shell` command as the redirection of its own output, so
+  `shell cat /proc/loadavg > loadavg.txt` wrote an empty file and the load into the log. The
+  decks copy the file with `shell cp` instead.
+- The model's envelope is interpolated from its 50 ns grid, so the last samples before a step
+  already carry part of the next level. The window from 317 to 31.7 mVpp, which a 4 dB step down
+  ends, read as not settled (3.0 dB off at its last sample). The model's envelope is now read up to
+  a quarter cycle before the next step, where the transistors' last half-cycle peak falls.
+
 Testbenches and measurements
 ----------------------------
 
