@@ -24,6 +24,10 @@ HALF_PERIOD_POINTS = 64
 ENVELOPE_STEP = 50e-9
 DETECTOR_STEP = 10e-9
 CONTROL_STEP = 100e-9
+SINK_STEP = 10e-9
+SQUEEZE_STEP = 2.5e-3
+SINK_FLOOR = 1e-9
+SINK_SWING = 4.0
 
 
 class ParameterError(ValueError):
@@ -47,6 +51,9 @@ class Parameters:
     cascade_pole_hz: float      # -3 dB of both cells at maximum gain
     output_limit: float         # differential output peak where the cells saturate
     output_cm_offset: float     # output common mode less VCM
+    transfer_vc: list           # VC levels of the large-signal transfer
+    transfer_input: list        # differential input peak at the pins
+    transfer_output: list       # [VC][input] differential output peak at DC
 
     # peak detector
     hold_capacitance: float
@@ -64,6 +71,20 @@ class Parameters:
     loop_error: list
     loop_current: list          # [VC][error], sourced into VC
     loop_capacitance: float     # loop filter output with C_loop
+    sink_error: list
+    sink_current: list          # sink mirror output at that error, DC
+    input_time: float           # input pair and mirror nodes, seen by every branch
+    mirror_time: float          # PMOS mirror from the VENV side into the sink mirror
+    sink_charge: float          # output gate capacitance times the mirror's slope voltage
+    sink_lead_time: float       # output gate through the zero device
+    sink_lag_time: float        # input diode gate through the zero device
+    arm_error: list
+    arm_current: list           # charging the arm node at that error
+    arm_capacitance: float
+    arm_level: list
+    arm_gate: list              # share of the hold current at that arm voltage
+    hold_vc: list
+    hold_current: list          # armed floor hold, sourced into VC
     gate_vc: list
     gate_capacitance: list      # both cells' shunt gates on VC
     wire_capacitance: float
@@ -116,11 +137,14 @@ class Parameters:
             if numbers.size == 0 or not np.all(np.isfinite(numbers)):
                 raise ParameterError(f"{field.name} is empty or not finite")
         for name in ("vdd", "vref", "vcm", "input_loss", "cascade_pole_hz", "output_limit", "hold_capacitance",
-                     "loop_capacitance", "r_int", "c_int", "servo_weight", "detector_peak"):
+                     "loop_capacitance", "r_int", "c_int", "servo_weight", "detector_peak", "input_time", "mirror_time", "sink_charge",
+                     "sink_lead_time", "sink_lag_time", "arm_capacitance"):
             if not getattr(self, name) > 0:
                 raise ParameterError(f"{name} must be positive")
         tables = [("vc_grid", ["cell1_gain", "cell2_gain"]), ("charge_overdrive", ["charge_current"]),
-                  ("release_venv", ["release_current"]), ("gate_vc", ["gate_capacitance"])]
+                  ("release_venv", ["release_current"]), ("gate_vc", ["gate_capacitance"]),
+                  ("transfer_input", []), ("sink_error", ["sink_current"]), ("arm_error", ["arm_current"]),
+                  ("arm_level", ["arm_gate"]), ("hold_vc", ["hold_current"])]
         for axis, columns in tables:
             grid = np.asarray(getattr(self, axis), dtype=float)
             if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0):
@@ -130,7 +154,12 @@ class Parameters:
                     raise ParameterError(f"{column} does not match {axis}")
         if np.any(np.asarray(self.cell1_gain) <= 0) or np.any(np.asarray(self.cell2_gain) <= 0):
             raise ParameterError("cell gains must be positive")
-        for axis in ("loop_vc", "loop_error"):
+        transfer = np.asarray(self.transfer_output, dtype=float)
+        if transfer.shape != (len(self.transfer_vc), len(self.transfer_input)):
+            raise ParameterError("transfer_output must be a table of VC rows by input columns")
+        if self.transfer_input[0] != 0 or np.any(transfer[:, 1:] <= 0):
+            raise ParameterError("the transfer must start at zero input and rise from it")
+        for axis in ("transfer_vc", "loop_vc", "loop_error"):
             grid = np.asarray(getattr(self, axis), dtype=float)
             if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0):
                 raise ParameterError(f"{axis} must be an increasing list of two or more")
@@ -155,9 +184,34 @@ def channel_gain(parameters, vc, frequency=CARRIER):
     return parameters.input_loss * cascade * pole * servo
 
 
+def compression_table(parameters):
+    """The DC transfer over its own small-signal slope, by VC row and input column."""
+    inputs = np.asarray(parameters.transfer_input, dtype=float)
+    transfer = np.asarray(parameters.transfer_output, dtype=float)
+    slope = transfer[:, 1:2] / inputs[1]
+    table = np.ones_like(transfer)
+    table[:, 1:] = transfer[:, 1:] / (slope * inputs[1:])
+    return table
+
+
+def compression_row(parameters, vc, table=None):
+    """Compression against the input peak at one VC, between the table's rows."""
+    table = compression_table(parameters) if table is None else table
+    levels = parameters.transfer_vc
+    row = min(max(bisect.bisect_right(levels, vc) - 1, 0), len(levels) - 2)
+    share = min(max((vc - levels[row]) / (levels[row + 1] - levels[row]), 0.0), 1.0)
+    return table[row] * (1 - share) + table[row + 1] * share
+
+
+def compression(parameters, input_peak, vc):
+    """Large-signal output over the small-signal one for a differential input peak at the pins."""
+    return float(np.interp(input_peak, parameters.transfer_input, compression_row(parameters, vc)))
+
+
 def output_swing(parameters, input_vpp, vc):
-    """Output Vpp of a 1 MHz input, held at the cells' saturation."""
-    return min(input_vpp * channel_gain(parameters, vc), 2 * parameters.output_limit)
+    """Output Vpp of a 1 MHz input, compressed as the cells' DC transfer and held at their saturation."""
+    linear = input_vpp * channel_gain(parameters, vc) * compression(parameters, input_vpp / 2, vc)
+    return min(linear, 2 * parameters.output_limit)
 
 
 def gain_curve(parameters, points=41):
@@ -314,6 +368,73 @@ def loop_filter_gain_db(parameters, vc, step=None):
     return 20 * math.log10(1 / slope)
 
 
+def sink_current(parameters, error):
+    """The sink mirror's DC output current at an input error."""
+    return float(np.interp(error, parameters.sink_error, parameters.sink_current))
+
+
+def hold_current(parameters, vc, arm):
+    """Current the floor hold sources into VC with its arm node at `arm`."""
+    gate = np.interp(arm, parameters.arm_level, parameters.arm_gate)
+    return float(gate * np.interp(vc, parameters.hold_vc, parameters.hold_current))
+
+
+class LoopFilter:
+    """The loop filter's output current with its slow internal nodes.
+
+    The DC table holds the OTA and the boost with the floor hold disarmed. The sink mirror's output
+    gate (sink_in) charges with the excess of the current mirrored from the VENV side, one pole
+    behind the error, over what the input diode carries, and the diode's own gate follows it through the zero device. The output current is
+    the diode's current times exp(w), w being the gate difference over the mirror's slope voltage,
+    so the sink overshoots after the error rises and dips after it falls. The arm node integrates
+    its comparator current on its capacitance, and the hold sources its current into VC by the
+    arm node's share.
+    """
+
+    def __init__(self, parameters, error=0.0):
+        p = parameters
+        self.p = p
+        self.sink = _Curve(p.sink_error, p.sink_current)
+        self.arm_source = _Curve(p.arm_error, p.arm_current)
+        self.gate = _Curve(p.arm_level, p.arm_gate)
+        self.hold = _Curve(p.hold_vc, p.hold_current)
+        self.mirrored = self.diode = max(self.sink(error), SINK_FLOOR)
+        self.mirror = 1.0 - math.exp(-SINK_STEP / p.mirror_time)
+        self.seen = error
+        self.input = 1.0 - math.exp(-SINK_STEP / p.input_time)
+        self.difference = 0.0
+        self.arm = 0.0
+        self.decay = math.exp(-SINK_STEP / p.sink_lead_time)
+        self.charge_gain = p.sink_lead_time * (1.0 - self.decay) / p.sink_charge
+        self.follow = SINK_STEP / p.sink_lag_time
+
+    def current(self, error, vc):
+        output = self.diode * math.exp(self.difference)
+        current = loop_filter_current(self.p, self.seen, vc) - (output - self.sink(self.seen))
+        if self.arm > 0.0:
+            current += self.gate(self.arm) * self.hold(vc)
+        return current
+
+    def advance(self, error, dt):
+        static = self.sink(error)
+        seen, mirrored, difference, diode = self.seen, self.mirrored, self.difference, self.diode
+        follow_input, mirror, decay, gain, follow = self.input, self.mirror, self.decay, self.charge_gain, self.follow
+        for _ in range(int(dt / SINK_STEP + 0.5) or 1):
+            seen += (error - seen) * follow_input
+            mirrored += (static - mirrored) * mirror
+            difference = difference * decay + (mirrored - diode) * gain
+            if difference > SINK_SWING:
+                difference = SINK_SWING
+            elif difference < -SINK_SWING:
+                difference = -SINK_SWING
+            diode *= math.exp(difference * follow)
+            if diode < SINK_FLOOR:
+                diode = SINK_FLOOR
+        self.seen, self.mirrored, self.difference, self.diode = seen, mirrored, difference, diode
+        arm = self.arm + dt * self.arm_source(error) / self.p.arm_capacitance
+        self.arm = 0.0 if arm < 0.0 else (self.p.vdd if arm > self.p.vdd else arm)
+
+
 def vc_capacitance(parameters, vc):
     gates = float(np.interp(vc, parameters.gate_vc, parameters.gate_capacitance))
     return parameters.loop_capacitance + gates + parameters.wire_capacitance
@@ -438,11 +559,17 @@ def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None, t
     limit = 2 * p.output_limit
     shift = p.charge_shift_envelope
 
+    squeeze = compression_table(p)
+    inputs = p.transfer_input
+    loop = LoopFilter(p, venv - p.vref)
+
     out = np.empty(count + 1)
     vc_trace = np.empty(count + 1)
     venv_trace = np.empty(count + 1)
     for n in range(count + 1):
-        output = min(amplitude[n] * gain(vc), limit)
+        peak_in = amplitude[n] / 2
+        factor = float(np.interp(peak_in, inputs, compression_row(p, vc, squeeze)))
+        output = min(amplitude[n] * gain(vc) * factor, limit)
         out[n], vc_trace[n], venv_trace[n] = output, vc, venv
         if n == count:
             break
@@ -460,9 +587,11 @@ def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None, t
 
         # loop filter on VC
         if mode["en"]:
+            error = venv - p.vref
             capacitance = fixed_capacitance + gates(vc)
-            vc += dt * loop_filter_current(p, venv - p.vref, vc) / capacitance
+            vc += dt * loop.current(error, vc) / capacitance
             vc = min(max(vc, 0.0), p.vdd)
+            loop.advance(error, dt)
     run_envelope.last = {"time": grid, "vc": vc_trace, "venv": venv_trace,
                          "atest": venv_trace if mode["s3"] else np.full(grid.size, np.nan)}
     return np.interp(times, grid, out)
@@ -515,6 +644,17 @@ def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_se
     release_x0, release_step, release_y, release_slope = release.x0, release.step, release.ys, release.slopes
     release_top = len(release_y) - 2
     fixed_capacitance = p.loop_capacitance + p.wire_capacitance
+    squeeze = compression_table(p)
+    inputs = _Curve(p.transfer_input, squeeze[0])
+    if not inputs.uniform:
+        raise ParameterError("the transfer must be sampled evenly")
+    squeeze_step, squeeze_top = inputs.step, len(p.transfer_input) - 2
+    # compression rows on a 2.5 mV grid of VC, looked up by the nearest level
+    squeeze_levels = np.arange(0.0, p.vdd + SQUEEZE_STEP, SQUEEZE_STEP)
+    squeeze_rows = [compression_row(p, level, squeeze).tolist() for level in squeeze_levels]
+    squeeze_last = len(squeeze_rows) - 1
+    squeeze_row = squeeze_rows[min(max(int(vc / SQUEEZE_STEP + 0.5), 0), squeeze_last)]
+    loop = LoopFilter(p, venv - p.vref)
     base = p.vcm + p.output_cm_offset - p.charge_shift_waveform
     pole = 2 * math.pi * p.cascade_pole_hz
     servo_rate = 1.0 / (p.r_int * p.c_int)
@@ -545,8 +685,14 @@ def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_se
         if dt <= 0:
             continue
 
-        # cells, one pole towards the clipped target
-        target = forward * (loss * vin[n + 1] + weight * servo)
+        # cells, one pole towards the compressed and clipped target
+        gate = loss * vin[n + 1] + weight * servo
+        level = abs(gate) / loss / squeeze_step
+        i = int(level)
+        if i > squeeze_top:
+            target = forward * gate * squeeze_row[-1]
+        else:
+            target = forward * gate * (squeeze_row[i] + (squeeze_row[i + 1] - squeeze_row[i]) * (level - i))
         target = limit if target > limit else (-limit if target < -limit else target)
         next_out = vout + (target - vout) * follow[n]
 
@@ -584,9 +730,11 @@ def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_se
         venv_area += venv * dt
         if elapsed >= CONTROL_STEP and loop_on:
             error = venv_area / elapsed - vref
-            vc += elapsed * loop_filter_current(p, error, vc) / (fixed_capacitance + gates(vc))
+            vc += elapsed * loop.current(error, vc) / (fixed_capacitance + gates(vc))
             vc = min(max(vc, 0.0), vdd)
+            loop.advance(error, elapsed)
             forward = gain(vc)
+            squeeze_row = squeeze_rows[min(int(vc / SQUEEZE_STEP + 0.5), squeeze_last)]
             elapsed = 0.0
             venv_area = 0.0
     venv_trace = np.array(venv_trace)

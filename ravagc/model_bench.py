@@ -12,7 +12,7 @@ from ravagc import model, post, spice
 from ravagc.measure import settled_pp
 from ravagc.waves import MeasureError, read_complex_table, read_table
 
-DECKS = ("forward", "servo", "detector", "loop_filter")
+DECKS = ("forward", "servo", "detector", "loop_filter", "loop_filter_step")
 GAIN_LEVELS = 41
 GATE_LEVELS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 WIRE_VC = 100e-15
@@ -20,6 +20,8 @@ WIRE_VENV = 20e-15
 LOOP_FILTER_SPAN = (0.35, 1.0)
 LOOP_FILTER_POINTS = (0.5, 0.65, 0.8, 0.95)
 DRIFT_LIMIT = 0.2e-3
+STEP_VC = 0.65
+STEP_TIME = 50e-9
 
 
 def _column(path, name):
@@ -70,13 +72,36 @@ def cascade_pole(folder):
     return post.crossing(frequency[upper], gain[upper], reference - 3.0, rising=False)
 
 
-def output_limit(folder):
-    """Largest differential output of the DC transfer at maximum gain."""
-    table = read_table(folder / "transfer.txt", ["vin", "vout"])
+def transfer(folder):
+    """Output peak against input peak at each VC level, the two polarities averaged, and the limit."""
+    table = read_table(folder / "transfer.txt", ["vc_v", "vin", "vout"])
+    levels = np.unique(np.round(table["vc_v"], 9))
+    if levels.size < 2:
+        raise MeasureError("transfer table holds fewer than two VC levels")
+    inputs, rows = None, []
+    for level in levels:
+        index = np.nonzero(np.abs(table["vc_v"] - level) < 1e-9)[0]
+        vin, vout = table["vin"][index], table["vout"][index]
+        order = np.argsort(vin)
+        vin, vout = vin[order], vout[order]
+        peaks = vin[vin >= -1e-12]
+        if inputs is None:
+            inputs = peaks
+        if peaks.size < 3 or peaks.shape != inputs.shape or np.any(np.abs(peaks - inputs) > 1e-9):
+            raise MeasureError(f"transfer at VC = {level:.3f} V is not swept over the same inputs")
+        middle = np.interp(0.0, vin, vout)
+        row = (np.interp(inputs, vin, vout) - np.interp(-inputs, vin, vout)) / 2
+        if np.any(row[1:] <= 0) or not np.isfinite(middle):
+            raise MeasureError(f"transfer at VC = {level:.3f} V does not rise with the input")
+        rows.append(np.maximum.accumulate(row))
+    rows = np.array(rows)
+    inputs = np.abs(inputs)
+    inputs[0] = 0.0
+    rows[:, 0] = 0.0
     top, bottom = table["vout"].max(), -table["vout"].min()
     if not (top > 0 and bottom > 0):
         raise MeasureError("output transfer does not swing both ways")
-    return float(min(top, bottom))
+    return levels, inputs, rows, float(min(top, bottom))
 
 
 # servo
@@ -191,6 +216,101 @@ def loop_capacitance(folder):
     return float(value)
 
 
+def sink_and_arm(folder):
+    """Sink mirror output and the arm node's charging current against the error, DC."""
+    table = read_table(folder / "arm.txt", ["error", "sink", "arm_source"])
+    error = table["error"]
+    if np.any(np.diff(error) <= 0) or error[0] > -0.1 or error[-1] < 0.1:
+        raise MeasureError("arm sweep must rise from -100 mV or below to 100 mV or above")
+    if not (table["arm_source"][-1] > 0 > table["arm_source"][0]):
+        raise MeasureError("the arm node does not charge above its trip point and discharge below it")
+    if np.any(table["sink"] < 0):
+        raise MeasureError("sink mirror current is negative")
+    return error, table["sink"], table["arm_source"]
+
+
+def arm_capacitance(folder):
+    value = _column(folder / "carm.txt", "carm")[0]
+    if not value > 0:
+        raise MeasureError("arm node capacitance is not positive")
+    return float(value)
+
+
+def floor_hold(folder):
+    """Armed less disarmed current into VC against VC, and the share by the arm node's voltage."""
+    on = read_table(folder / "hold_on.txt", ["vc_v", "source"])
+    off = read_table(folder / "hold_off.txt", ["vc_v", "source"])
+    if on["vc_v"].shape != off["vc_v"].shape or np.any(np.abs(on["vc_v"] - off["vc_v"]) > 1e-9):
+        raise MeasureError("hold sweeps differ in their VC points")
+    hold = on["source"] - off["source"]
+    if not hold.max() > 0:
+        raise MeasureError("the armed floor hold sources no current")
+    gate = read_table(folder / "hold_gate.txt", ["arm", "source"])
+    current = gate["source"] - gate["source"][0]
+    if not current[-1] > 0:
+        raise MeasureError("the hold does not open with the arm node")
+    share = np.clip(np.maximum.accumulate(current / current[-1]), 0.0, 1.0)
+    return on["vc_v"], np.maximum(hold, 0.0), gate["arm"], share
+
+
+def sink_dynamics(folder, error, sink):
+    """The PMOS mirror's time constant and the sink mirror's charge and time constants, fitted to
+    its stepped output.
+
+    The model of both mirrors (model.LoopFilter) is run on the record's error over a grid of the
+    four parameters, and the set with the least squared difference from the output current is
+    kept.
+    """
+    step = model.SINK_STEP
+    table = read_table(folder / "sink_step.txt", ["time", "error", "sink", "source"])
+    time, measured = table["time"], table["sink"]
+    if time.size < 100 or np.any(np.diff(time) <= 0):
+        raise MeasureError("sink step record is too short or not in time order")
+    grid = np.arange(time[0], time[-1], step)
+    static = np.maximum(np.interp(np.interp(grid, time, table["error"]), error, sink), model.SINK_FLOOR)
+    target = np.interp(grid, time, measured)
+    axes = np.meshgrid(np.geomspace(5e-9, 1e-6, 10), np.geomspace(3e-15, 3e-12, 16),
+                       np.geomspace(10e-9, 2e-6, 12), np.geomspace(30e-9, 30e-6, 16), indexing="ij")
+    mirrors, charges, leads, lags = (axis.ravel() for axis in axes)
+    mirror = 1 - np.exp(-step / mirrors)
+    decay = np.exp(-step / leads)
+    charge_gain = leads * (1 - decay) / charges
+    follow = step / lags
+    mirrored = np.full(charges.size, static[0])
+    diode = mirrored.copy()
+    difference = np.zeros(charges.size)
+    cost = np.zeros(charges.size)
+    for value, wanted in zip(static, target):
+        cost += (diode * np.exp(difference) - wanted) ** 2
+        mirrored += (value - mirrored) * mirror
+        difference = np.clip(difference * decay + (mirrored - diode) * charge_gain, -model.SINK_SWING,
+                             model.SINK_SWING)
+        diode = np.maximum(diode * np.exp(difference * follow), model.SINK_FLOOR)
+    best = int(np.argmin(cost))
+    return {"mirror_time": float(mirrors[best]), "sink_charge": float(charges[best]),
+            "sink_lead_time": float(leads[best]), "sink_lag_time": float(lags[best])}
+
+
+def input_time(folder, parameters):
+    """Time constant of the error seen by every branch, fitted to the stepped copy's whole current
+    at VC = STEP_VC with the sink mirror already fitted."""
+    table = read_table(folder / "sink_step.txt", ["time", "error", "source"])
+    grid = np.arange(table["time"][0], table["time"][-1], model.CONTROL_STEP / 10)
+    errors = np.interp(grid, table["time"], table["error"])
+    target = np.interp(grid, table["time"], table["source"])
+    costs = []
+    candidates = np.geomspace(5e-9, 1e-6, 31)
+    for candidate in candidates:
+        parameters.input_time = float(candidate)
+        loop = model.LoopFilter(parameters, errors[0])
+        cost = 0.0
+        for error, wanted in zip(errors, target):
+            cost += (loop.current(error, STEP_VC) - wanted) ** 2
+            loop.advance(error, grid[1] - grid[0])
+        costs.append(cost)
+    return float(candidates[int(np.argmin(costs))])
+
+
 def extract(folder, corner, vdd):
     """Model parameters from the block simulations' tables in folder."""
     folder = Path(folder)
@@ -201,20 +321,31 @@ def extract(folder, corner, vdd):
     release_venv, release = releasing(folder)
     vref, vcm, peak, error, _ = tracking(folder)
     loop_vc, loop_error, loop_current = loop_table(folder)
+    transfer_vc, transfer_input, transfer_output, limit = transfer(folder)
+    sink_error, sink, arm = sink_and_arm(folder)
+    sink_fit = sink_dynamics(folder, sink_error, sink)
+    hold_vc, hold, arm_level, arm_gate = floor_hold(folder)
     parameters = model.Parameters(
         corner=corner, vdd=float(vdd), vref=vref, vcm=vcm, input_loss=loss,
         vc_grid=list(levels), cell1_gain=list(cell1), cell2_gain=list(cell2),
-        cascade_pole_hz=cascade_pole(folder), output_limit=output_limit(folder), output_cm_offset=cm_out,
+        cascade_pole_hz=cascade_pole(folder), output_limit=limit, output_cm_offset=cm_out,
+        transfer_vc=list(transfer_vc), transfer_input=list(transfer_input),
+        transfer_output=[list(row) for row in transfer_output],
         hold_capacitance=hold_capacitance(folder) + WIRE_VENV,
         charge_overdrive=list(overdrive), charge_current=list(charge),
         release_venv=list(release_venv), release_current=list(release),
         detector_error=error, detector_peak=peak, charge_shift_envelope=0.0, charge_shift_waveform=0.0,
         loop_vc=list(loop_vc), loop_error=list(loop_error), loop_current=loop_current,
-        loop_capacitance=loop_capacitance(folder), gate_vc=list(gate_vc), gate_capacitance=list(gate_c),
+        loop_capacitance=loop_capacitance(folder), sink_error=list(sink_error), sink_current=list(sink),
+        input_time=STEP_TIME, **sink_fit,
+        arm_error=list(sink_error), arm_current=list(arm), arm_capacitance=arm_capacitance(folder),
+        arm_level=list(arm_level), arm_gate=list(arm_gate), hold_vc=list(hold_vc), hold_current=list(hold),
+        gate_vc=list(gate_vc), gate_capacitance=list(gate_c),
         wire_capacitance=WIRE_VC, r_int=r_int, c_int=c_int, servo_weight=weight,
         output_offset=output_offset(folder), input_noise=input_noise(folder))
     try:
         parameters.check()
+        parameters.input_time = input_time(folder, parameters)
         parameters.charge_shift_envelope = model.envelope_shift(parameters, peak, error)
         parameters.charge_shift_waveform = model.waveform_shift(parameters, peak, error)
     except model.ParameterError as failure:

@@ -16,6 +16,12 @@ BLEED = 40e-9
 FAST = 1.0e-6
 HOLD = 2e-12
 CHARGE_MAX = 4e-6
+SINK_IDLE = 0.7e-6
+SINK_SPAN = 0.6e-6
+ARM_TRIP = 20e-3
+ARM_CHARGE = 0.2e-6
+ARM_DISCHARGE = 0.05e-6
+ARM_CAPACITANCE = 60e-15
 
 
 def hand_set(**changes):
@@ -31,13 +37,22 @@ def hand_set(**changes):
                              np.arange(10e-3, 150.001e-3, 5e-3)])
     offset = changes.pop("loop_offset", 0.0)
     current = [list(-10e-6 * (errors - offset)) for _ in vc]
+    inputs = np.arange(0.0, 0.3001, 0.002)
+    sink_error = np.arange(-0.15, 0.15001, 1e-3)
     parameters = Parameters(
         corner="hand", vdd=1.2, vref=0.8, vcm=0.75, input_loss=1.0, vc_grid=list(vc),
         cell1_gain=list(cell), cell2_gain=list(cell), cascade_pole_hz=1e12, output_limit=0.8,
-        output_cm_offset=0.0, hold_capacitance=HOLD, charge_overdrive=list(overdrive),
+        output_cm_offset=0.0, transfer_vc=[0.0, 1.2], transfer_input=list(inputs),
+        transfer_output=[list(10 * inputs), list(10 * inputs)], hold_capacitance=HOLD, charge_overdrive=list(overdrive),
         charge_current=list(charge), release_venv=list(release_venv), release_current=list(release),
         detector_error=0.0, detector_peak=0.05, charge_shift_envelope=0.0, charge_shift_waveform=0.0,
         loop_vc=list(vc), loop_error=list(errors), loop_current=current, loop_capacitance=6e-12,
+        sink_error=list(sink_error), sink_current=list(SINK_IDLE + SINK_SPAN * np.tanh(sink_error / 0.03)),
+        input_time=1e-9, mirror_time=1e-9, sink_charge=1e-15, sink_lead_time=20e-9, sink_lag_time=100e-9,
+        arm_error=list(sink_error),
+        arm_current=list(np.where(sink_error > ARM_TRIP, ARM_CHARGE, -ARM_DISCHARGE)),
+        arm_capacitance=ARM_CAPACITANCE, arm_level=[0.0, 0.5, 0.6, 1.2], arm_gate=[0.0, 0.0, 1.0, 1.0],
+        hold_vc=[0.0, 0.3, 0.4, 1.2], hold_current=[6e-6, 3e-6, 0.0, 0.0],
         gate_vc=[0.3, 1.0], gate_capacitance=[0.5e-12, 2e-12], wire_capacitance=0.1e-12,
         r_int=700e3, c_int=5e-12, servo_weight=1e-9, output_offset=0.0, input_noise=8e-9)
     return replace(parameters, **changes)
@@ -136,6 +151,79 @@ def test_waveform_settles_where_the_envelope_does():
     assert out[last].max() - out[last].min() == pytest.approx(model.settle(parameters, 0.08), rel=0.01)
 
 
+def test_loop_filter_matches_its_table_at_rest():
+    parameters = hand_set()
+    loop = model.LoopFilter(parameters, 2e-3)
+    for _ in range(100):
+        loop.advance(2e-3, 100e-9)
+    assert loop.current(2e-3, 0.8) == pytest.approx(model.loop_filter_current(parameters, 2e-3, 0.8), abs=1e-12)
+
+
+def test_arm_node_charges_and_releases_at_its_set_rates():
+    # 0.2 uA into 60 fF reaches 0.6 V in 0.18 us; 50 nA takes it back down in 0.72 us
+    loop = model.LoopFilter(hand_set(), 0.0)
+    step = 10e-9
+    rise = 0
+    while loop.arm < 0.6:
+        loop.advance(0.2, step)
+        rise += 1
+    assert rise * step == pytest.approx(0.6 * ARM_CAPACITANCE / ARM_CHARGE, abs=step)
+    fall = 0
+    while loop.arm > 0.0:
+        loop.advance(0.0, step)
+        fall += 1
+    assert fall * step == pytest.approx(0.6 * ARM_CAPACITANCE / ARM_DISCHARGE, abs=step)
+
+
+def test_armed_hold_sources_into_vc_below_the_floor_only():
+    parameters = hand_set()
+    loop = model.LoopFilter(parameters, 0.0)
+    rest = model.loop_filter_current(parameters, 0.0, 0.3)
+    assert loop.current(0.0, 0.3) == pytest.approx(rest, abs=1e-12)
+    loop.arm = 1.2
+    assert loop.current(0.0, 0.3) - rest == pytest.approx(3e-6, rel=1e-6)
+    assert loop.current(0.0, 0.8) == pytest.approx(model.loop_filter_current(parameters, 0.0, 0.8), abs=1e-12)
+
+
+def test_sink_mirror_overshoots_after_a_rise_and_dips_after_a_fall():
+    parameters = hand_set(sink_charge=20e-15, sink_lead_time=100e-9, sink_lag_time=1e-6)
+    loop = model.LoopFilter(parameters, 0.0)
+    excess = []
+    for n in range(300):
+        error = 0.1 if n < 50 else 0.0
+        excess.append(model.loop_filter_current(parameters, error, 0.8) - loop.current(error, 0.8))
+        loop.advance(error, 10e-9)
+    excess = np.array(excess)
+    # more sink than the DC table while the error is high, less once it has fallen
+    assert excess[10:50].max() > 0.5e-6
+    assert excess[60:200].min() < -0.1e-6
+    assert abs(excess[-1]) < 0.1 * abs(excess).max()
+
+
+def test_boost_slews_vc_at_its_current_over_the_capacitance():
+    # a 4 uA boost beyond 20 mV of error on the hand table, at VC = 0.9 V
+    parameters = hand_set()
+    table = np.array(parameters.loop_current)
+    errors = np.array(parameters.loop_error)
+    table[:, errors > 20e-3] -= 4e-6
+    parameters = replace(parameters, loop_current=table.tolist())
+    loop = model.LoopFilter(parameters, 0.05)
+    capacitance = model.vc_capacitance(parameters, 0.9)
+    assert loop.current(0.05, 0.9) / capacitance == pytest.approx(-(0.5e-6 + 4e-6) / capacitance, rel=1e-6)
+
+
+def test_compression_known_answer():
+    # a transfer that saturates as 0.3 tanh(10 A / 0.3) at every VC squeezes 30 mV to tanh(1)
+    parameters = hand_set()
+    inputs = np.array(parameters.transfer_input)
+    row = list(0.3 * np.tanh(10 * inputs / 0.3))
+    parameters = replace(parameters, transfer_output=[row, row])
+    assert model.compression(parameters, 0.03, 0.5) == pytest.approx(math.tanh(1.0), rel=3e-3)
+    linear = 0.06 * model.channel_gain(parameters, 0.5)
+    assert model.output_swing(parameters, 0.06, 0.5) == pytest.approx(linear * math.tanh(1.0), rel=3e-3)
+    assert model.output_swing(hand_set(), 0.06, 0.5) == pytest.approx(linear, rel=1e-9)
+
+
 def test_loop_filter_gain_known_answer():
     vc = np.linspace(0.0, 1.2, 41)
     errors = np.arange(-6e-3, 6.001e-3, 0.25e-3)
@@ -218,6 +306,10 @@ def test_parameters_garbled_file_fails():
     lambda data: data.update(cell1_gain=data["cell1_gain"][:-1]),
     lambda data: data.update(loop_current=data["loop_current"][:-1]),
     lambda data: data.update(extra=1.0),
+    lambda data: data.update(transfer_output=data["transfer_output"][:1]),
+    lambda data: data.update(sink_charge=-1e-15),
+    lambda data: data.update(arm_gate=data["arm_gate"][:-1]),
+    lambda data: data.update(hold_current="none"),
 ])
 def test_parameters_bad_values_fail(tmp_path, change):
     path = tmp_path / "parameters.json"
@@ -341,3 +433,70 @@ def test_test_mode_holds_vforce_and_routes_the_hold_node():
     assert output[-1] == pytest.approx(0.08 * model.channel_gain(parameters, 0.9), rel=1e-9)
     model.run_envelope(parameters, times, np.full(times.size, 0.08))
     assert np.all(np.isnan(model.run_envelope.last["atest"]))
+
+
+# loop filter dynamics from the block testbenches
+
+def write_table(path, header, *columns):
+    np.savetxt(path, np.column_stack(columns), header=header, comments=" ")
+
+
+def test_transfer_known_answer(tmp_path):
+    vin = np.arange(-0.3, 0.3001, 0.005)
+    levels = [0.0, 0.6, 1.2]
+    rows = []
+    for level in levels:
+        for value in vin:
+            rows.append((value, level, value, 0.8 * np.tanh((1 + 10 * level) * value / 0.8) + 1e-3))
+    rows = np.array(rows)
+    write_table(tmp_path / "transfer.txt", "v-sweep vc_v vin vout", *rows.T)
+    vc, inputs, table, limit = model_bench.transfer(tmp_path)
+    assert vc == pytest.approx(levels)
+    assert inputs[0] == 0.0 and inputs[-1] == pytest.approx(0.3)
+    # the output offset cancels between the polarities
+    assert table[2][20] == pytest.approx(0.8 * np.tanh(13 * 0.1 / 0.8), rel=1e-6)
+    assert limit == pytest.approx(0.8 * np.tanh(13 * 0.3 / 0.8) - 1e-3, rel=1e-6)
+
+
+def test_floor_hold_known_answer(tmp_path):
+    vc = np.linspace(0.0, 1.2, 41)
+    off = 1e-7 * (0.8 - vc)
+    on = off + np.clip(20e-6 * (0.67 - vc), 0.0, 7e-6)
+    write_table(tmp_path / "hold_off.txt", "v-sweep vc_v source", vc, vc, off)
+    write_table(tmp_path / "hold_on.txt", "v-sweep vc_v source", vc, vc, on)
+    arm = np.arange(0.0, 1.2001, 0.01)
+    write_table(tmp_path / "hold_gate.txt", "v-sweep arm source", arm, arm, 5e-6 * np.clip((arm - 0.5) / 0.2, 0, 1))
+    levels, hold, arm_level, share = model_bench.floor_hold(tmp_path)
+    assert np.interp(0.57, levels, hold) == pytest.approx(2e-6, rel=1e-3)
+    assert np.interp(0.8, levels, hold) == 0.0
+    assert np.interp(0.6, arm_level, share) == pytest.approx(0.5, abs=1e-6)
+    assert share[-1] == 1.0
+
+
+def test_arm_that_never_trips_fails(tmp_path):
+    error = np.arange(-0.15, 0.15001, 1e-3)
+    write_table(tmp_path / "arm.txt", "v-sweep error sink arm_source", error, error,
+                np.full(error.size, 0.7e-6), np.full(error.size, -50e-9))
+    with pytest.raises(MeasureError):
+        model_bench.sink_and_arm(tmp_path)
+
+
+def test_sink_fit_recovers_its_own_parameters(tmp_path):
+    # a record made by the model's own mirror with parameters on the fitting grid
+    parameters = hand_set(mirror_time=float(np.geomspace(5e-9, 1e-6, 10)[7]),
+                          sink_charge=float(np.geomspace(3e-15, 3e-12, 16)[3]),
+                          sink_lead_time=float(np.geomspace(10e-9, 2e-6, 12)[5]),
+                          sink_lag_time=float(np.geomspace(30e-9, 30e-6, 16)[9]))
+    time = np.arange(0.0, 6e-6, model.SINK_STEP)
+    error = np.where((time > 1e-6) & (time < 1.4e-6), 0.2, np.where(time > 3e-6, 0.02, 0.0))
+    loop = model.LoopFilter(parameters, 0.0)
+    sink = []
+    for value in error:
+        sink.append(loop.diode * math.exp(loop.difference))
+        loop.advance(value, model.SINK_STEP)
+    write_table(tmp_path / "sink_step.txt", "time error sink source", time, error, sink, np.zeros(time.size))
+    fit = model_bench.sink_dynamics(tmp_path, parameters.sink_error, parameters.sink_current)
+    assert fit["mirror_time"] == pytest.approx(parameters.mirror_time, rel=1e-6)
+    assert fit["sink_charge"] == pytest.approx(parameters.sink_charge, rel=1e-6)
+    assert fit["sink_lead_time"] == pytest.approx(parameters.sink_lead_time, rel=1e-6)
+    assert fit["sink_lag_time"] == pytest.approx(parameters.sink_lag_time, rel=1e-6)

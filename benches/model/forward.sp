@@ -1,4 +1,4 @@
-ravagc model: vga cell gains against VC, VC capacitance and the cascade's bandwidth
+ravagc model: vga cell gains against VC, VC capacitance, the cascade's bandwidth and its large-signal transfer
 * Both cells sit in the channel's input network and output load: 100 ohm source, servo_net with its
 * op-amp nodes held, the detector's inputs, 2 pF pins and the channel's wire loads. The servo is
 * left open, so the DC transfer at each VC is the cell gain that the model interpolates.
@@ -84,10 +84,13 @@ ac dec 20 100k 1g
 let cascade = (v(outp) - v(outn)) / (v(gp) - v(gn))
 wrdata cascade.txt cascade
 
-* large-signal transfer at maximum gain, for the output's limit
-dc vdiff -0.3 0.3 2m
+* large-signal transfer at 7 VC levels, for the compression and the output's limit
+let vstep = vmax / 6
+set vsteps = "$&vstep"
+dc vdiff -0.3 0.3 5m vcs 0 $vstops $vsteps
+let vc_v = v(vc)
 let vin = v(sigp) - v(sign)
 let vout = v(outp) - v(outn)
-wrdata transfer.txt vin vout
+wrdata transfer.txt vc_v vin vout
 .endc
 .end
