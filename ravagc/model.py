@@ -137,8 +137,8 @@ class Parameters:
             if numbers.size == 0 or not np.all(np.isfinite(numbers)):
                 raise ParameterError(f"{field.name} is empty or not finite")
         for name in ("vdd", "vref", "vcm", "input_loss", "cascade_pole_hz", "output_limit", "hold_capacitance",
-                     "loop_capacitance", "r_int", "c_int", "servo_weight", "detector_peak", "input_time", "mirror_time", "sink_charge",
-                     "sink_lead_time", "sink_lag_time", "arm_capacitance"):
+                     "loop_capacitance", "r_int", "c_int", "servo_weight", "detector_peak", "input_time",
+                     "mirror_time", "sink_charge", "sink_lead_time", "sink_lag_time", "arm_capacitance"):
             if not getattr(self, name) > 0:
                 raise ParameterError(f"{name} must be positive")
         tables = [("vc_grid", ["cell1_gain", "cell2_gain"]), ("charge_overdrive", ["charge_current"]),
@@ -368,27 +368,17 @@ def loop_filter_gain_db(parameters, vc, step=None):
     return 20 * math.log10(1 / slope)
 
 
-def sink_current(parameters, error):
-    """The sink mirror's DC output current at an input error."""
-    return float(np.interp(error, parameters.sink_error, parameters.sink_current))
-
-
-def hold_current(parameters, vc, arm):
-    """Current the floor hold sources into VC with its arm node at `arm`."""
-    gate = np.interp(arm, parameters.arm_level, parameters.arm_gate)
-    return float(gate * np.interp(vc, parameters.hold_vc, parameters.hold_current))
-
-
 class LoopFilter:
     """The loop filter's output current with its slow internal nodes.
 
-    The DC table holds the OTA and the boost with the floor hold disarmed. The sink mirror's output
-    gate (sink_in) charges with the excess of the current mirrored from the VENV side, one pole
-    behind the error, over what the input diode carries, and the diode's own gate follows it through the zero device. The output current is
-    the diode's current times exp(w), w being the gate difference over the mirror's slope voltage,
-    so the sink overshoots after the error rises and dips after it falls. The arm node integrates
-    its comparator current on its capacitance, and the hold sources its current into VC by the
-    arm node's share.
+    The DC table holds the OTA and the boost with the floor hold disarmed, and every branch sees the
+    error one pole late. The sink mirror's output gate (sink_in) charges with the excess of the
+    current mirrored from the VENV side, one more pole behind, over what the input diode carries,
+    and the diode's own gate follows it through the zero device. The output current is the diode's
+    current times exp(w), w being the gate difference over the mirror's slope voltage, so the sink
+    overshoots after the error rises and dips after it falls. The arm node integrates its
+    comparator current on its capacitance, and the hold sources its current into VC by the arm
+    node's share.
     """
 
     def __init__(self, parameters, error=0.0):
@@ -408,7 +398,8 @@ class LoopFilter:
         self.charge_gain = p.sink_lead_time * (1.0 - self.decay) / p.sink_charge
         self.follow = SINK_STEP / p.sink_lag_time
 
-    def current(self, error, vc):
+    def current(self, vc):
+        """Current sourced into VC in the present state."""
         output = self.diode * math.exp(self.difference)
         current = loop_filter_current(self.p, self.seen, vc) - (output - self.sink(self.seen))
         if self.arm > 0.0:
@@ -416,9 +407,11 @@ class LoopFilter:
         return current
 
     def advance(self, error, dt):
+        """Move the internal nodes on by dt with the error held."""
         static = self.sink(error)
         seen, mirrored, difference, diode = self.seen, self.mirrored, self.difference, self.diode
-        follow_input, mirror, decay, gain, follow = self.input, self.mirror, self.decay, self.charge_gain, self.follow
+        follow_input, mirror, decay, gain = self.input, self.mirror, self.decay, self.charge_gain
+        follow = self.follow
         for _ in range(int(dt / SINK_STEP + 0.5) or 1):
             seen += (error - seen) * follow_input
             mirrored += (static - mirrored) * mirror
@@ -589,7 +582,7 @@ def run_envelope(parameters, times, input_vpp, vc_start=None, venv_start=None, t
         if mode["en"]:
             error = venv - p.vref
             capacitance = fixed_capacitance + gates(vc)
-            vc += dt * loop.current(error, vc) / capacitance
+            vc += dt * loop.current(vc) / capacitance
             vc = min(max(vc, 0.0), p.vdd)
             loop.advance(error, dt)
     run_envelope.last = {"time": grid, "vc": vc_trace, "venv": venv_trace,
@@ -730,7 +723,7 @@ def run_waveform(parameters, times, vin, vc_start=0.0, venv_start=None, noise_se
         venv_area += venv * dt
         if elapsed >= CONTROL_STEP and loop_on:
             error = venv_area / elapsed - vref
-            vc += elapsed * loop.current(error, vc) / (fixed_capacitance + gates(vc))
+            vc += elapsed * loop.current(vc) / (fixed_capacitance + gates(vc))
             vc = min(max(vc, 0.0), vdd)
             loop.advance(error, elapsed)
             forward = gain(vc)

@@ -305,7 +305,7 @@ def input_time(folder, parameters):
         loop = model.LoopFilter(parameters, errors[0])
         cost = 0.0
         for error, wanted in zip(errors, target):
-            cost += (loop.current(error, STEP_VC) - wanted) ** 2
+            cost += (loop.current(STEP_VC) - wanted) ** 2
             loop.advance(error, grid[1] - grid[0])
         costs.append(cost)
     return float(candidates[int(np.argmin(costs))])

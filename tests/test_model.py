@@ -156,7 +156,7 @@ def test_loop_filter_matches_its_table_at_rest():
     loop = model.LoopFilter(parameters, 2e-3)
     for _ in range(100):
         loop.advance(2e-3, 100e-9)
-    assert loop.current(2e-3, 0.8) == pytest.approx(model.loop_filter_current(parameters, 2e-3, 0.8), abs=1e-12)
+    assert loop.current(0.8) == pytest.approx(model.loop_filter_current(parameters, 2e-3, 0.8), abs=1e-12)
 
 
 def test_arm_node_charges_and_releases_at_its_set_rates():
@@ -179,10 +179,10 @@ def test_armed_hold_sources_into_vc_below_the_floor_only():
     parameters = hand_set()
     loop = model.LoopFilter(parameters, 0.0)
     rest = model.loop_filter_current(parameters, 0.0, 0.3)
-    assert loop.current(0.0, 0.3) == pytest.approx(rest, abs=1e-12)
+    assert loop.current(0.3) == pytest.approx(rest, abs=1e-12)
     loop.arm = 1.2
-    assert loop.current(0.0, 0.3) - rest == pytest.approx(3e-6, rel=1e-6)
-    assert loop.current(0.0, 0.8) == pytest.approx(model.loop_filter_current(parameters, 0.0, 0.8), abs=1e-12)
+    assert loop.current(0.3) - rest == pytest.approx(3e-6, rel=1e-6)
+    assert loop.current(0.8) == pytest.approx(model.loop_filter_current(parameters, 0.0, 0.8), abs=1e-12)
 
 
 def test_sink_mirror_overshoots_after_a_rise_and_dips_after_a_fall():
@@ -191,7 +191,7 @@ def test_sink_mirror_overshoots_after_a_rise_and_dips_after_a_fall():
     excess = []
     for n in range(300):
         error = 0.1 if n < 50 else 0.0
-        excess.append(model.loop_filter_current(parameters, error, 0.8) - loop.current(error, 0.8))
+        excess.append(model.loop_filter_current(parameters, error, 0.8) - loop.current(0.8))
         loop.advance(error, 10e-9)
     excess = np.array(excess)
     # more sink than the DC table while the error is high, less once it has fallen
@@ -209,7 +209,7 @@ def test_boost_slews_vc_at_its_current_over_the_capacitance():
     parameters = replace(parameters, loop_current=table.tolist())
     loop = model.LoopFilter(parameters, 0.05)
     capacitance = model.vc_capacitance(parameters, 0.9)
-    assert loop.current(0.05, 0.9) / capacitance == pytest.approx(-(0.5e-6 + 4e-6) / capacitance, rel=1e-6)
+    assert loop.current(0.9) / capacitance == pytest.approx(-(0.5e-6 + 4e-6) / capacitance, rel=1e-6)
 
 
 def test_compression_known_answer():
