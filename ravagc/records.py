@@ -558,8 +558,10 @@ def commit():
     def git(*arguments):
         return subprocess.run(["git", *arguments], capture_output=True, text=True).stdout.strip()
 
+    # The records and plots that these targets rewrite do not count as changes.
     name = git("rev-parse", "--short", "HEAD") or "unknown"
-    return name + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records", ":!doc/plots")
+    return name + (" with uncommitted changes" if changed else "")
 
 
 def text(value, digits=3, signed=False):
