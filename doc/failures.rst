@@ -303,32 +303,37 @@ extracted, with the model on the parameters of its own bench at tt. The transist
 settling limit after every step (0.91 to 5.36 us), so what follows are the model's misses and the
 records' own slips.
 
-- After every 20 dB step except those up to 317 and 320 mVpp the model settles 1.2 to 2.4 us
-  sooner than the transistors (0.82 against 3.06 us from 20 to 200 mVpp, 2.95 against 5.36 us from
-  320 to 20 mVpp), and its envelope is up to 8 dB off in the first microseconds. The settled
-  amplitudes agree within 0.07 dB. After a step up the transistors' VENV overshoots VREF by 203 to
-  228 mV, and the loop filter's sink mirror and down boost carry VC 50 to 95 mV below its settled
-  value (0.634 V against 0.729 V after 20 to 200 mVpp), from where it climbs back at the bare OTA
-  rate. In the model VENV overshoots by 122 to 153 mV and VC never falls below its settled value.
-  After a step down the transistors' VC is 43 to 48 mV behind the model's 1.5 us after the step
-  and then overshoots its settled value by 11 to 16 mV, where the model's does not. The model's
-  loop filter is a static table of current against error and VC, without the mirror poles, the
-  sink mirror's overshoot or the boost's turn-on, and is not mended here. A state for the loop
-  filter's output current, fitted to a step transient of the block (the lf_boost testbench), is
-  the first thing to try before the model is used for settling times.
+- With the loop filter as a static table of current against error and VC, the model settled 1.2
+  to 2.4 us sooner than the transistors after every 20 dB step except those up to 317 and 320
+  mVpp (0.82 against 3.06 us from 20 to 200 mVpp). After a step up the transistors' sink mirror
+  and down boost carry VC 50 to 95 mV below its settled value (0.634 V against 0.729 V after 20 to
+  200 mVpp), from where it climbs back at the bare OTA rate, and after a step down VC overshoots
+  by 11 to 16 mV. The table model did neither. With the sink mirror, arm node and floor hold
+  states that the model now takes from block testbenches, its settling times are within -0.81 to
+  +1.44 us of the transistors' and the undershoot is there (0.616 to 0.666 V against 0.612 to
+  0.634 V). Its VENV still overshoots less after a step up (136 to 181 mV against 203 to 228 mV
+  above VREF), its VC runs 26 to 28 mV ahead 1.5 us after a step down, and the settled amplitudes
+  at the end of each 15 us window agree within 0.19 dB.
 - The first 52-tone record read the model's output RMS 0.81 dB above the transistors' at the top
   of the span, with the peaks equal. The PWL source started at 0.28 of its peak, and the operating
   point took that as a DC input of 44 mV, which the offset servo held. At the low gain of that
   record the servo's corner is a few kHz, so the output still carried -23 to -12 mV of offset in
   the measured window, the detector followed the larger polarity, and the loop settled 9 mV lower
   in VC. The model, which starts with its servo empty, had no such offset. The source now starts
-  at zero: 0.10 dB on RMS.
-- With that fixed, the output peak at the top of the span is 0.59 dB higher on transistors (215.1
-  against 200.9 mV). It is one sample, and the largest peak of each symbol differs by up to 16%
-  either way. At that instant VC is 2.2 mV higher on transistors (0.25 dB of gain), and the
-  channel lags the model by about 5 ns at the upper subcarriers (25 against 14 deg at 6.25 MHz
-  and 37 against 22 deg at 8.125 MHz, from a per-symbol fit at the bottom of the span), because
-  the model's cascade has one pole. The RMS agrees within 0.10 dB at both ends. Not mended.
+  at zero, and the table model then agreed within 0.10 dB on RMS at both ends of the span. Its
+  output peak at the top of the span was 0.59 dB below the transistors' (200.9 against 215.1 mV),
+  a single sample where VC was 2.2 mV higher on transistors, with the channel lagging the model by
+  about 5 ns at the upper subcarriers (25 against 14 deg at 6.25 MHz), because the model's cascade
+  has one pole.
+- With the loop filter states the 52-tone record is further off: at the top of the span the
+  model's output RMS is 0.71 dB and its peak 2.01 dB above the transistors', and at the bottom
+  -0.08 and +0.32 dB. Its VC swings with 48 mV RMS in the measured window against 15 mV on
+  transistors (30 against 17 mV at the bottom), its strongest VC tone sits at 250 kHz against 187
+  kHz, near the AGC loop's crossover, and after the start at the top of the span its VC falls to 0
+  V where the transistors' stops at 0.620 V. The envelope model shows nothing like it in the step
+  records, so we suspect the way the waveform model drives those states from VENV averaged over
+  each 100 ns, while under the 52-tone input VENV crosses both boost onsets within a symbol. This
+  has not been traced, and it is not mended here.
 - ngspice takes a `>` in a `shell` command as the redirection of its own output, so
   `shell cat /proc/loadavg > loadavg.txt` wrote an empty file and the load into the log. The
   decks copy the file with `shell cp` instead.
