@@ -294,6 +294,52 @@ Model
   lookups. Evenly sampled curves are now read by index, the detector is substepped only while an
   output is near the hold node, and the loop filter and the gain follow VC every 100 ns on the
   interval's mean VENV: about 0.3 s on an idle machine.
+- The model's steps settled faster than the transistors' and one failed to settle at all. In the
+  acquisition record at tt the model took 0.82 us after 20 to 200 mVpp against 3.06 us, 2.72
+  against 4.46 us after 200 to 20 mVpp, and never came within 1.5 dB after 317 to 31.7 mVpp, with
+  the envelope up to 8 dB apart. Run against the transistors' own VENV the loop filter model gave
+  no undershoot of VC after a step up, and run against the transistors' outputs the detector
+  model matched their VENV, so the loop filter was the block to fix. A testbench with VC held
+  and the error stepped showed why: the sink mirror's output reaches 3.9 uA, three times the
+  tail, for about 0.5 us after a 0.4 us step of 200 mV, and the arm node holds the floor hold on
+  for about 0.4 us after the error falls. The model now carries the lagged error, the mirrored
+  current, the two gates of the sink mirror and the arm node (Model), with the DC table taken
+  with the arm node held low, the hold's own current against VC and its share against the arm
+  node's voltage.
+- A linear lead-lag on the sink current (overshoot times the difference of two lags) could not
+  fit the stepped record: its best fit gave 2.6 uA for the 3.9 uA peak and too much for the 30 mV
+  step, because the real overshoot grows faster than the step. The exponential law of the
+  mirror's gate difference gives 3.74 uA at the same time as the transistors' 3.96 uA (tt), but
+  1.48 for 1.91 uA after the 100 mV step, 1.71 for 1.24 uA during the 30 mV step, and a dip to
+  0.38 uA where the transistors fall to 0.52 uA. Without a lag on the mirrored current its peak
+  came about 0.15 us early.
+- The loop filter's DC table at large errors held the armed floor hold, so arming the hold again
+  through the arm node would have counted it twice. The table is now taken with the arm node
+  held low, and the hold is added by the arm node's state.
+- The hand-set parameters of the tests first put the floor at 0.7 V, above the settled VC of
+  0.50 V, and the loop stayed armed and held at the floor for good. The real hold sits under the
+  span at every corner, and the hand set now does too.
+- The waveform model took 1.06 s for a 1 ms record with the loop filter's 10 ns substeps, over the
+  1 s aim. The substeps now run on local variables and the compression rows are taken from a
+  2.5 mV grid of VC: 0.43 to 0.75 s in the model bench runs with other simulations running.
+- Open: the loop filter's fitted time constants are large-signal ones, and applied to small
+  signals they put the model's loop filter peaking at 160 kHz (+6.8 dB) where the transistors'
+  peaks at 630 kHz (+2.1 dB) at tt, with 29 deg of lag at 200 kHz against 4 deg (AC run of the
+  loop filter at VC = 0.65 V against the model's linearized current). At tt this still gives
+  settling figures within the model's aim on ten of the twelve steps (Model). At ff_cold the
+  model's loop rings after a step down and three of the four settling steps miss their aim, and
+  at ss_cold it cycles after the steps at high gain (VC between 0.83 and 0.88 V with the output
+  between -4.9 and +1.4 dB at 32 mVpp), where the transistors settle in 3.5 to 5.4 us. Two fixes
+  were tried on the tt and ss_cold tables. Fitting the step and the AC run together followed the
+  AC response closely up to 2 MHz, but the large-signal undershoot and the ringing after a step
+  down were lost, and every step at tt missed its aim. A slew limit on the
+  mirrored current in place of its lag missed seven of the eight acquisition steps. A model of
+  the zero device's saturation, which limits the diode gate's charging current, is the likely
+  next step.
+- Open: the first output peak after 20 to 200 mVpp is 1.31 Vpp in the model, from the cells' DC
+  transfer at VC = 0.92 V, and 1.19 Vpp in the transistors at tt, which clip near VCM + 0.3 V per
+  side at 1 MHz. The hold node then peaks at 0.93 V in the model and 1.00 V in the transistors,
+  and VC falls to 0.666 V in the model and 0.635 V in the transistors.
 
 Testbenches and measurements
 ----------------------------

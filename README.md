@@ -309,16 +309,17 @@ planted twice, once for the transistor gain sweep and once for the model's gain 
 ravagc/model.py is a behavioural model of the closed channel for the records that are too long
 for transistors (acquisition sweeps, a 52-tone input). It is written block by block, and every
 parameter comes from a block testbench at the corner being judged. The model command bench
-(`python3 -m ravagc.model_bench`) runs the four decks of benches/model through signoff's header
+(`python3 -m ravagc.model_bench`) runs the five decks of benches/model through signoff's header
 and cells, so the vga is its extracted netlist, writes the parameters to model_parameters.json in
 its run folder, and then runs the regulation staircase on transistors at the same corner.
 
 | block | testbench | what the model takes from it |
 |---|---|---|
-| input network, vga cells | forward.sp | each cell's DC gain at 41 VC levels in the channel's loads, the cascade's -3 dB point and output limit at VC = VDD, the output common mode, the shunt gates' capacitance on VC |
+| input network, vga cells | forward.sp | each cell's DC gain at 41 VC levels in the channel's loads, the cascade's -3 dB point at VC = VDD, the large-signal DC transfer at 7 VC levels (compression, and the output limit at VC = VDD), the output common mode, the shunt gates' capacitance on VC |
 | servo | servo.sp | R_int, C_int, the servo weight k and the input loss of servo_net, the output offset with the servo closed, and the input noise from .noise at maximum gain |
 | peak detector | detector.sp | charging current against the input's overdrive above VENV, bleed and fast discharge against VENV, the hold capacitance, and e, VREF and VCM from a 200 mVpp sine behind the second vga's output impedance |
-| loop filter | loop_filter.sp | output current against VENV - VREF (0.25 mV steps within 6 mV, 5 mV steps out to 150 mV) at 41 VC levels, which holds Gm, the finite gain, the offset, the boost and the armed floor hold, and the output capacitance with C_loop |
+| loop filter | loop_filter.sp | output current against VENV - VREF (0.25 mV steps within 6 mV, 5 mV steps out to 150 mV) at 41 VC levels with the floor hold's arm node forced low, which holds Gm, the finite gain, the offset and the boost; the output capacitance with C_loop; the sink mirror's output and the arm node's current against the error, the arm node's capacitance, the armed hold's current against VC and its share against the arm node's voltage |
+| loop filter | loop_filter_step.sp | the sink mirror's output and the whole output current with VC held at 0.65 V while the error is stepped, for the time constants below |
 
 The loop settles where the loop filter's current is zero. VENV then sits at VREF plus the loop
 filter's balance error at that VC, and also at VCM plus the output common-mode offset plus the
@@ -330,38 +331,95 @@ so that the model reproduces the measured e at 200 mVpp: once averaged over a ha
 envelope model, and once acting on the instantaneous output for the waveform model. The servo is
 an integrator whose high-pass corner is A k /(2 pi R_int C_int) for the cells' gain A.
 
+The steps are set by the loop filter's slow internal nodes, which the DC table cannot hold. After a
+step up the hold node charges to the clipped peak, the down boost and the sink mirror pull VC
+down, and the sink mirror then keeps sinking three times its tail current for about half a
+microsecond, because its output gate (sink_in) runs ahead of the input diode's gate, which
+charges slowly through the zero device. VC undershoots the span until the floor hold, armed
+through its arm capacitor, brings it back, and the climb from there at the bare OTA rate sets
+the settling time. The model therefore carries, besides VC and VENV:
+
+| state | equation | parameters (tt) |
+|---|---|---|
+| error seen by every branch | first-order lag of VENV - VREF | input_time 84 ns |
+| current mirrored into the sink mirror | first-order lag of its DC value at that error | mirror_time 0.56 us |
+| sink mirror gates | w, the gate difference over the slope voltage, charges with the mirrored current less the diode's over sink_charge and decays with sink_lead_time; the logarithm of the diode's current moves at w / sink_lag_time; the output is the diode's current times exp(w) | sink_charge 30 fC, sink_lead_time 0.18 us, sink_lag_time 7.5 us |
+| arm node | integrates the arm comparator's current against the error on its capacitance, between 0 and VDD | arm_capacitance 58 fF |
+
+The loop filter's current is its DC table at the lagged error (measured with the arm node held
+low), plus the sink mirror's excess over its DC value, plus the armed hold's current at VC times
+the arm node's share. The four mirror parameters are fitted on a grid to the sink mirror's output
+in loop_filter_step.sp, whose error rises to 200 mV for 0.4 us, then to 100 mV for 0.2 us and
+to 30 mV for 1 us. The input time constant is then fitted to that copy's whole output current.
+The cells' output follows their DC transfer at the held VC, interpolated between the 7 levels, so
+they compress before the limit. The envelope model applies this to the input peak, and the
+waveform model to the instantaneous input on a 2.5 mV grid of VC.
+
 | function | returns |
 |---|---|
 | `Parameters.load(path)`, `Parameters.save(path)` | the parameters as JSON; a missing, garbled or incomplete file raises ParameterError |
 | `settle(parameters, input_vpp)` | settled differential output in Vpp for a steady 1 MHz input |
 | `run_envelope(parameters, times, input_vpp)` | output Vpp at each time for a 1 MHz input whose Vpp is held from each sample to the next, stepped at 50 ns from the state settled on the first level |
-| `run_waveform(parameters, times, vin)` | differential output for any sampled differential input, from VC = 0 unless vc_start is given; about 0.3 s for a 1 ms record at 20 ns steps |
+| `run_waveform(parameters, times, vin)` | differential output for any sampled differential input, from VC = 0 unless vc_start is given; 0.5 to 0.7 s for a 1 ms record at 20 ns steps |
 | `MODE_TABLE` | the test-mode decode of ravagc/modes.py; `test=1, vforce=V` opens the loop in both run functions, and ATEST is VENV |
 
 The figures below are from `signoff sim signoff/ravagc.toml model --corner C --samples 0` at each
-corner on commit 3515e04, with the vga simulated from its extraction and every other cell from its
+corner on commit ff2452d, with the vga simulated from its extraction and every other cell from its
 schematic. agreement_db is the largest difference over the five levels of the regulation staircase
 between the model and the transistors (the specification's limit is 0.5 dB), and slope_ratio is
 from the model's gain curve. The loop filter's DC gain is read from the balance error's slope
 against VC in the loop filter table, at the table's levels from 0.35 to 1.0 V. The CPU time is the
-whole bench, block testbenches and staircase included.
+whole bench, block testbenches and staircase included, with other simulations running on the
+machine, and the 1 ms figure is run_waveform on the bench's parameters in the same run.
 
-| corner | agreement_db | slope_ratio | loop filter DC gain, lowest (at VC) | at 0.5 / 0.65 / 0.8 / 0.95 V (dB) | e (mV) | servo corner at VC = VDD (kHz) | input noise (nV/rtHz) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.024 | 1.391 | 56.5 (0.99 V) | 69.8 / 67.3 / 66.0 / 59.5 | 4.26 | 85 | 10.1 | 163 |
-| ss_cold | 0.024 | 1.398 | 25.5 (1.00 V) | 78.9 / 64.5 / 61.2 / 47.0 | 4.31 | 65 | 9.5 | 215 |
-| ss_hot | 0.044 | 1.607 | 13.0 (1.00 V) | 64.0 / 61.7 / 58.5 / 28.6 | 4.53 | 46 | 14.4 | 187 |
-| ff_cold | 0.023 | 1.320 | 64.4 (0.99 V) | 80.4 / 71.1 / 69.6 / 66.0 | 4.28 | 117 | 7.8 | 235 |
-| ff_hot | 0.062 | 1.442 | 57.8 (0.36 V) | 59.6 / 61.0 / 61.6 / 61.5 | 4.04 | 90 | 11.4 | 193 |
+| corner | agreement_db | slope_ratio | loop filter DC gain, lowest (at VC) | at 0.5 / 0.65 / 0.8 / 0.95 V (dB) | e (mV) | servo corner at VC = VDD (kHz) | input noise (nV/rtHz) | CPU (s) | 1 ms record (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.024 | 1.391 | 56.5 (0.99 V) | 69.8 / 67.3 / 66.0 / 59.5 | 4.26 | 85 | 10.1 | 228 | 0.48 |
+| ss_cold | 0.023 | 1.398 | 25.5 (1.00 V) | 78.9 / 64.5 / 61.2 / 47.0 | 4.31 | 65 | 9.5 | 249 | 0.43 |
+| ss_hot | 0.043 | 1.607 | 13.0 (1.00 V) | 64.0 / 61.7 / 58.5 / 28.6 | 4.53 | 46 | 14.4 | 196 | 0.75 |
+| ff_cold | 0.023 | 1.320 | 64.4 (0.99 V) | 80.4 / 71.1 / 69.6 / 66.0 | 4.28 | 117 | 7.8 | 227 | 0.57 |
+| ff_hot | 0.062 | 1.442 | 57.8 (0.36 V) | 59.6 / 61.0 / 61.6 / 61.5 | 4.04 | 90 | 11.4 | 178 | 0.48 |
 
 The loop filter's gain falls below the plan's 50 dB near VC = 1.0 V at the 1.08 V corners, as
 recorded in Design failures (Loop filter). With the planted shunt fault applied to a copy and the
-layout rebuilt, the model's slope ratio at tt reads 2.60 (limit 2) and agreement_db 0.039 dB.
+layout rebuilt, the model's slope ratio at tt read 2.60 (limit 2) and agreement_db 0.039 dB on
+commit 3515e04.
 
-The model leaves out the loop filter's mirror poles (1 to 10 deg of lag at 200 kHz), arms the
-floor hold at once instead of through its arm capacitor, and treats the cells as linear up to a
-hard output limit. Its steps therefore settle faster than the transistors': at ff_cold the
-envelope model takes 0.5 to 1.7 us to come within 1.5 dB after the 20 dB steps of the settling
-testbench (run_envelope on the ff_cold parameters), where the transistors take 1.8 to 5.4 us over
-the corners. Use it for settled levels and long records, not for settling times.
+The steps were compared with the transistors at tt on the acquisition record's input profile
+(its deck, commit 9d54a63 of the records) and at tt, ss_cold and ff_cold on the settling
+testbench's, with the transistor runs made from the committed decks plus saved internal nodes, on
+the circuits of commit ff2452d.
+The model is run_envelope on each corner's parameters from the runs above, read as the
+acquisition record reads it; the transistors are read by the settling testbench's measurement.
+The model's aim is to come within 30% or 0.7 us of the transistors, whichever is larger.
 
+| step (mVpp) | transistors (us) | model (us) | model before (us) | envelope difference (dB) |
+|---|---|---|---|---|
+| 20 to 200 | 3.055 | 3.636 | 0.823 | +2.63 |
+| 200 to 20 | 4.458 | 5.105 | 2.715 | +5.73 |
+| 25.2 to 251.8 | 2.022 | 1.210 (missed) | 0.859 | +1.87 |
+| 251.8 to 25.2 | 4.516 | 5.127 | 2.653 | +5.56 |
+| 31.7 to 317 | 0.908 | 0.486 | 0.957 | +1.35 |
+| 317 to 31.7 | 4.517 | 5.237 | not settled | +5.56 |
+| 20 to 320 | 0.983 | 2.419 (missed) | 0.960 | +2.20 |
+| 320 to 20 | 5.363 | 5.419 | 2.946 | +6.73 |
+
+| corner | 20 to 200 | 200 to 20 | 32 to 320 | 320 to 32 |
+|---|---|---|---|---|
+| tt | 3.055 / 3.626 | 4.458 / 5.083 | 0.898 / 0.450 | 4.525 / 5.203 |
+| ss_cold | 3.522 / 11.71 (missed) | 5.400 / not settled | 0.978 / not settled | 4.956 / 14.01 (missed) |
+| ff_cold | 2.423 / 1.693 (missed) | 1.797 / 3.463 (missed) | 1.135 / 0.628 | 1.808 / 3.672 (missed) |
+
+The second table gives transistors / model in us on the settling testbench. The envelope
+difference is the model less the transistors at the transistors' half-cycle peaks within the
+step's window, the one furthest from zero; it was 4.3 to 8.0 dB before. Most of what is left
+comes from steep edges that the model reaches 0.1 to 0.3 us apart from the transistors, and
+from the 1 MHz ripple of the transistors' VENV after a step down, which the envelope model
+averages away. At tt the model settles within its aim on ten of the twelve steps. After 25.2 to
+251.8 and 20 to 320 mVpp its VC climbs back from the floor faster than the transistors' and
+overshoots, so the envelope crosses into the band early or leaves it again. The fitted mirror
+time constants are large-signal ones, and in small signals they give the model's loop filter a
+peak of +6.8 dB at 160 kHz where the transistors' has +2.1 dB at 630 kHz (tt). At ff_cold the
+loop then rings after a step down, and at ss_cold it falls into a cycle at high gain (Design
+failures, section Model). Use the model for settled levels and long records at every corner,
+and for step responses at tt only.
