@@ -376,17 +376,16 @@ records' own slips.
   -0.08 and +0.32 dB. Its VC swings with 48 mV RMS in the measured window against 15 mV on
   transistors (30 against 17 mV at the bottom), its strongest VC tone sits at 250 kHz against 187
   kHz, near the AGC loop's crossover, and after the start at the top of the span its VC falls to 0
-  V where the transistors' stops at 0.620 V. The envelope model shows nothing like it in the step
-  records, so we suspect the way the waveform model drives those states from VENV averaged over
-  each 100 ns, while under the 52-tone input VENV crosses both boost onsets within a symbol. This
-  has not been traced, and it is not mended here.
+  V where the transistors' stops at 0.620 V. This fits the small-signal peaking of the model's
+  loop filter near 160 kHz (Model, the first open item), and has not been traced further.
 - ngspice takes a `>` in a `shell` command as the redirection of its own output, so
   `shell cat /proc/loadavg > loadavg.txt` wrote an empty file and the load into the log. The
   decks copy the file with `shell cp` instead.
 - The model's envelope is interpolated from its 50 ns grid, so the last samples before a step
   already carry part of the next level. The window from 317 to 31.7 mVpp, which a 4 dB step down
-  ends, read as not settled (3.0 dB off at its last sample). The model's envelope is now read up to
-  a quarter cycle before the next step, where the transistors' last half-cycle peak falls.
+  ends, read as not settled (3.0 dB off at its last sample), although the model had settled 2.72
+  us after the step. The model's envelope is now read up to a quarter cycle before the next step,
+  where the transistors' last half-cycle peak falls.
 
 Testbenches and measurements
 ----------------------------
