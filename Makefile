@@ -14,7 +14,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
 .PHONY: main test pytest signoff pending layout layout-plot flow netlist blocks mismatch-regulation \
-  crossed-corners mismatch-records acquisition-record ofdm-record clean
+  crossed-corners mismatch-records acquisition-record ofdm-record datasheet datasheet-curves clean
 
 main: $(VENV)/ready layout
 	$(SIM) function --corner tt --samples 0
@@ -147,6 +147,16 @@ acquisition-record: $(MODEL_PARAMETERS) | $(VENV)/ready layout
 ofdm-record: $(MODEL_PARAMETERS) $(OFDM_SOURCE) | $(VENV)/ready layout
 	printf 'ofdm_low\nofdm_high\n' | $(RUN_RECORD)
 	$(PYTHON) -m ravagc.records ofdm $(RECORDS_OUT) doc/records/ofdm.md doc/plots/ofdm.png
+
+# Datasheet: the characteristics table from the values of the last whole `make signoff`, named by
+# RUN (for example RUN="whole run of commit 1234abc"), and the curves from the runs that make them.
+SIGNOFF_VALUES := build/signoff/ravagc/spec/values.csv
+
+datasheet: $(VENV)/ready
+	@test -n "$(RUN)" || { echo 'datasheet: name the run, RUN="whole run of commit ..."'; exit 1; }
+	$(PYTHON) -m ravagc.datasheet signoff/ravagc.toml $(SIGNOFF_VALUES) signoff/pending "$(RUN)" doc/datasheet.md
+
+datasheet-curves: main acquisition-record ofdm-record layout-plot
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

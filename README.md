@@ -172,7 +172,7 @@ and S3 connects VENV to ATEST. When TEST falls, the loop starts from the forced 
 | peak_detector | circuits/peak_detector.spice | one self-cascoded pair per output against VENV, level-shifted load gate, one-way 2:1 charge mirrors, 1.9 pF hold, cascoded bleed, fast discharge above VREF + 20 mV | 40 uA |
 | loop_filter | circuits/loop_filter.spice | symmetrical OTA with stacked long-L mirrors and a replica-biased cascoded sink, boost branch above 15 mV of error, floor hold that keeps VC at 5/6 of VREF or above after a step up, test-mode disable with keepers, 6.3 pF C_loop | 4.3 uA |
 | servo_amp | circuits/servo_amp.spice | fully differential two-stage Miller op-amp, first stage with a resistive common-mode sense, output CMFB on the second-stage sinks | 62 uA |
-| servo_net | circuits/servo_net.spice | R_int 600 kohm, C_int 5 pF, Rin 1 kohm, Rfb 20 kohm | 0 |
+| servo_net | circuits/servo_net.spice | R_int 700 kohm, C_int 5 pF, Rin 1 kohm, Rfb 20 kohm | 0 |
 | test_mux | circuits/test_mux.spice | transmission gates S2 and S3, TEST pull-down | 0 |
 | test_ctrl | rtl/test_ctrl.sv, circuits/test_ctrl.spice | TEST decode in SystemVerilog, placed and routed from the kit's standard cells; the SPICE is written from the routed netlist | leakage |
 | bias | circuits/bias.spice | cascoded IBIAS mirror, PMOS distribution, rppd VCM divider (0.943 VREF) | 52 uA |
