@@ -11,7 +11,8 @@ import numpy as np
 from ravagc.modes import MODE_TABLE, OPEN_PIN_LEVEL, controls
 
 __all__ = ["MODE_TABLE", "OPEN_PIN_LEVEL", "controls", "Parameters", "ParameterError", "settle",
-           "run_envelope", "run_waveform", "channel_gain", "slope_ratio", "loop_filter_gain_db"]
+           "run_envelope", "run_waveform", "channel_gain", "slope_ratio", "loop_filter_gain_db",
+           "loop_filter_response"]
 
 CARRIER = 1e6
 REFERENCE_VPP = 0.2
@@ -27,7 +28,6 @@ CONTROL_STEP = 100e-9
 SINK_STEP = 10e-9
 SQUEEZE_STEP = 2.5e-3
 SINK_FLOOR = 1e-9
-SINK_SWING = 4.0
 
 
 class ParameterError(ValueError):
@@ -75,11 +75,15 @@ class Parameters:
     sink_current: list          # sink mirror output at that error, DC
     input_time: float           # input pair and mirror nodes, seen by every branch
     mirror_time: float          # PMOS mirror from the VENV side into the sink mirror
+    mirror_slew: float          # largest rate of the mirrored current, A/s
     sink_charge: float          # output gate capacitance times the mirror's slope voltage
     sink_lead_time: float       # output gate through the zero device
     sink_lag_time: float        # input diode gate through the zero device
+    sink_knee: float            # gate difference, in slope voltages, where the zero device saturates
+    sink_swing: float           # largest gate difference, where the PMOS copy runs out of headroom
+    arm_voltage: list           # arm node levels of the table below
     arm_error: list
-    arm_current: list           # charging the arm node at that error
+    arm_current: list           # [arm voltage][error], charging the arm node
     arm_capacitance: float
     arm_level: list
     arm_gate: list              # share of the hold current at that arm voltage
@@ -138,12 +142,13 @@ class Parameters:
                 raise ParameterError(f"{field.name} is empty or not finite")
         for name in ("vdd", "vref", "vcm", "input_loss", "cascade_pole_hz", "output_limit", "hold_capacitance",
                      "loop_capacitance", "r_int", "c_int", "servo_weight", "detector_peak", "input_time",
-                     "mirror_time", "sink_charge", "sink_lead_time", "sink_lag_time", "arm_capacitance"):
+                     "mirror_time", "mirror_slew", "sink_charge", "sink_lead_time", "sink_lag_time", "sink_knee",
+                     "sink_swing", "arm_capacitance"):
             if not getattr(self, name) > 0:
                 raise ParameterError(f"{name} must be positive")
         tables = [("vc_grid", ["cell1_gain", "cell2_gain"]), ("charge_overdrive", ["charge_current"]),
                   ("release_venv", ["release_current"]), ("gate_vc", ["gate_capacitance"]),
-                  ("transfer_input", []), ("sink_error", ["sink_current"]), ("arm_error", ["arm_current"]),
+                  ("transfer_input", []), ("sink_error", ["sink_current"]), ("arm_error", []), ("arm_voltage", []),
                   ("arm_level", ["arm_gate"]), ("hold_vc", ["hold_current"])]
         for axis, columns in tables:
             grid = np.asarray(getattr(self, axis), dtype=float)
@@ -165,6 +170,8 @@ class Parameters:
                 raise ParameterError(f"{axis} must be an increasing list of two or more")
         if np.shape(self.loop_current) != (len(self.loop_vc), len(self.loop_error)):
             raise ParameterError("loop_current must be a table of VC rows by error columns")
+        if np.shape(self.arm_current) != (len(self.arm_voltage), len(self.arm_error)):
+            raise ParameterError("arm_current must be a table of arm voltage rows by error columns")
 
 
 # input network and VGA cells
@@ -368,64 +375,111 @@ def loop_filter_gain_db(parameters, vc, step=None):
     return 20 * math.log10(1 / slope)
 
 
+def loop_filter_response(parameters, frequency, vc, dynamics=None):
+    """Small-signal current into VC per volt of error at zero error, from the LoopFilter equations.
+
+    dynamics, if given, holds input_time, mirror_time, sink_charge, sink_lead_time and
+    sink_lag_time in place of the parameters' own; any of them may be arrays of one shape.
+    """
+    p = parameters
+    d = dynamics or {name: getattr(p, name) for name in
+                     ("input_time", "mirror_time", "sink_charge", "sink_lead_time", "sink_lag_time")}
+    delta = 1e-4
+    table = (loop_filter_current(p, delta, vc) - loop_filter_current(p, -delta, vc)) / (2 * delta)
+    sink = _Curve(p.sink_error, p.sink_current)
+    slope = (sink(delta) - sink(-delta)) / (2 * delta)
+    diode = max(sink(0.0), SINK_FLOOR)
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    lag = s * d["sink_lag_time"]
+    mirror = diode * (1 + 1 / lag) / (d["sink_charge"] * (s + 1 / d["sink_lead_time"]) + diode / lag)
+    mirror = mirror / (1 + s * d["mirror_time"])
+    return (table + slope - slope * mirror) / (1 + s * d["input_time"])
+
+
 class LoopFilter:
     """The loop filter's output current with its slow internal nodes.
 
     The DC table holds the OTA and the boost with the floor hold disarmed, and every branch sees the
-    error one pole late. The sink mirror's output gate (sink_in) charges with the excess of the
-    current mirrored from the VENV side, one more pole behind, over what the input diode carries,
-    and the diode's own gate follows it through the zero device. The output current is the diode's
-    current times exp(w), w being the gate difference over the mirror's slope voltage, so the sink
-    overshoots after the error rises and dips after it falls. The arm node integrates its
-    comparator current on its capacitance, and the hold sources its current into VC by the arm
-    node's share.
+    error one pole late. The current mirrored from the VENV side into the sink mirror follows with
+    one more pole and a slew limit. The sink mirror's output gate (sink_in) charges with the excess
+    of the mirrored current over what the input diode carries, and the diode's own gate follows it
+    through the zero device, whose current saturates beyond sink_knee. The output current is the
+    diode's current times exp(w), w being the gate difference over the mirror's slope voltage, and
+    w stops at sink_swing, where the PMOS copy feeding sink_in runs out of headroom. In
+    small signals the poles sit near 1 MHz, and after a large step the diode gate slews on the
+    zero device's saturated current, so the sink overshoots three times its tail. The arm node
+    integrates its comparator current, which depends on the arm node's own voltage as well as on
+    the error, on its capacitance, and the hold sources its current into VC by the arm node's
+    share.
     """
 
     def __init__(self, parameters, error=0.0):
         p = parameters
         self.p = p
         self.sink = _Curve(p.sink_error, p.sink_current)
-        self.arm_source = _Curve(p.arm_error, p.arm_current)
+        self.arm_rows = [_Curve(p.arm_error, row) for row in p.arm_current]
         self.gate = _Curve(p.arm_level, p.arm_gate)
         self.hold = _Curve(p.hold_vc, p.hold_current)
-        self.mirrored = self.diode = max(self.sink(error), SINK_FLOOR)
-        self.mirror = 1.0 - math.exp(-SINK_STEP / p.mirror_time)
         self.seen = error
-        self.input = 1.0 - math.exp(-SINK_STEP / p.input_time)
+        self.static = self.sink(error)
+        self.mirrored = self.diode = max(self.static, SINK_FLOOR)
         self.difference = 0.0
         self.arm = 0.0
-        self.decay = math.exp(-SINK_STEP / p.sink_lead_time)
-        self.charge_gain = p.sink_lead_time * (1.0 - self.decay) / p.sink_charge
+        self.input = math.exp(-SINK_STEP / p.input_time)
+        self.mirror = 1.0 - math.exp(-SINK_STEP / p.mirror_time)
+        self.slew = p.mirror_slew * SINK_STEP
+        self.charge_gain = SINK_STEP / p.sink_charge
+        self.lead = SINK_STEP / p.sink_lead_time
         self.follow = SINK_STEP / p.sink_lag_time
+        self.knee = p.sink_knee
+        self.swing = p.sink_swing
 
     def current(self, vc):
         """Current sourced into VC in the present state."""
         output = self.diode * math.exp(self.difference)
-        current = loop_filter_current(self.p, self.seen, vc) - (output - self.sink(self.seen))
+        current = loop_filter_current(self.p, self.seen, vc) - (output - self.static)
         if self.arm > 0.0:
             current += self.gate(self.arm) * self.hold(vc)
         return current
 
     def advance(self, error, dt):
         """Move the internal nodes on by dt with the error held."""
-        static = self.sink(error)
-        seen, mirrored, difference, diode = self.seen, self.mirrored, self.difference, self.diode
-        follow_input, mirror, decay, gain = self.input, self.mirror, self.decay, self.charge_gain
-        follow = self.follow
-        for _ in range(int(dt / SINK_STEP + 0.5) or 1):
-            seen += (error - seen) * follow_input
-            mirrored += (static - mirrored) * mirror
-            difference = difference * decay + (mirrored - diode) * gain
-            if difference > SINK_SWING:
-                difference = SINK_SWING
-            elif difference < -SINK_SWING:
-                difference = -SINK_SWING
-            diode *= math.exp(difference * follow)
+        count = int(dt / SINK_STEP + 0.5) or 1
+        seen, static = self.seen, self.static
+        end = error + (seen - error) * self.input ** count
+        static_end = self.sink(end)
+
+        # the sink mirror's input follows the lagged error between its ends
+        rate = (static_end - static) / (end - seen) if end != seen else 0.0
+        mirrored, difference, diode = self.mirrored, self.difference, self.diode
+        follow_input, mirror, slew = self.input, self.mirror, self.slew
+        gain, lead, follow, knee, swing = self.charge_gain, self.lead, self.follow, self.knee, self.swing
+        for _ in range(count):
+            seen = error + (seen - error) * follow_input
+            change = (static + rate * (seen - self.seen) - mirrored) * mirror
+            mirrored += slew if change > slew else (-slew if change < -slew else change)
+
+            # zero device current, in the units of w, and the gates it moves
+            zero = knee * math.tanh(difference / knee)
+            difference += (mirrored - diode) * gain - zero * lead
+            if difference > swing:
+                difference = swing
+            elif difference < -swing:
+                difference = -swing
+            diode *= math.exp(zero * follow)
             if diode < SINK_FLOOR:
                 diode = SINK_FLOOR
-        self.seen, self.mirrored, self.difference, self.diode = seen, mirrored, difference, diode
-        arm = self.arm + dt * self.arm_source(error) / self.p.arm_capacitance
+        self.seen, self.static = end, static_end
+        self.mirrored, self.difference, self.diode = mirrored, difference, diode
+        arm = self.arm + dt * self.arm_source(self.arm, error) / self.p.arm_capacitance
         self.arm = 0.0 if arm < 0.0 else (self.p.vdd if arm > self.p.vdd else arm)
+
+    def arm_source(self, arm, error):
+        """Arm comparator current, between the table's arm voltage rows."""
+        levels = self.p.arm_voltage
+        row = min(max(bisect.bisect_right(levels, arm) - 1, 0), len(levels) - 2)
+        share = min(max((arm - levels[row]) / (levels[row + 1] - levels[row]), 0.0), 1.0)
+        return self.arm_rows[row](error) * (1 - share) + self.arm_rows[row + 1](error) * share
 
 
 def vc_capacitance(parameters, vc):

@@ -22,6 +22,8 @@ LOOP_FILTER_POINTS = (0.5, 0.65, 0.8, 0.95)
 DRIFT_LIMIT = 0.2e-3
 STEP_VC = 0.65
 STEP_TIME = 50e-9
+STEP_CHARGE = 30e-15
+AC_SPAN = (20e3, 5e6)
 
 
 def _column(path, name):
@@ -216,17 +218,39 @@ def loop_capacitance(folder):
     return float(value)
 
 
-def sink_and_arm(folder):
-    """Sink mirror output and the arm node's charging current against the error, DC."""
-    table = read_table(folder / "arm.txt", ["error", "sink", "arm_source"])
+def sink_mirror(folder):
+    """Sink mirror output against the error, DC."""
+    table = read_table(folder / "arm.txt", ["error", "sink"])
     error = table["error"]
     if np.any(np.diff(error) <= 0) or error[0] > -0.1 or error[-1] < 0.1:
-        raise MeasureError("arm sweep must rise from -100 mV or below to 100 mV or above")
-    if not (table["arm_source"][-1] > 0 > table["arm_source"][0]):
-        raise MeasureError("the arm node does not charge above its trip point and discharge below it")
+        raise MeasureError("sink sweep must rise from -100 mV or below to 100 mV or above")
     if np.any(table["sink"] < 0):
         raise MeasureError("sink mirror current is negative")
-    return error, table["sink"], table["arm_source"]
+    return error, table["sink"]
+
+
+def arm_table(folder):
+    """The arm node's charging current by arm voltage row and error column.
+
+    The comparator's trip point rises with the arm node's voltage (at ss_cold from 4 mV at 0.2 V
+    to 22 mV at 1.0 V), so one row at mid-rail would hold the arm high where the transistors
+    release it.
+    """
+    table = read_table(folder / "arm_table.txt", ["arm_v", "error", "arm_source"])
+    rows = {}
+    for level, error, current in zip(table["arm_v"], table["error"], table["arm_source"]):
+        rows.setdefault(round(level, 9), {})[round(error, 7)] = current
+    levels = sorted(rows)
+    errors = sorted(rows[levels[0]])
+    if len(levels) < 3 or any(sorted(rows[level]) != errors for level in levels):
+        raise MeasureError("arm sweeps differ in their error points or hold fewer than three levels")
+    if errors[0] > -0.1 or errors[-1] < 0.1:
+        raise MeasureError("arm sweep must rise from -100 mV or below to 100 mV or above")
+    current = [[rows[level][error] for error in errors] for level in levels]
+    middle = current[len(levels) // 2]
+    if not (middle[-1] > 0 > middle[0]):
+        raise MeasureError("the arm node does not charge above its trip point and discharge below it")
+    return levels, errors, current
 
 
 def arm_capacitance(folder):
@@ -253,13 +277,43 @@ def floor_hold(folder):
     return on["vc_v"], np.maximum(hold, 0.0), gate["arm"], share
 
 
-def sink_dynamics(folder, error, sink):
-    """The PMOS mirror's time constant and the sink mirror's charge and time constants, fitted to
-    its stepped output.
+def small_signal(folder, parameters):
+    """The loop filter's four time constants and the sink mirror's charge, fitted to its AC current.
 
-    The model of both mirrors (model.LoopFilter) is run on the record's error over a grid of the
-    four parameters, and the set with the least squared difference from the output current is
-    kept.
+    The model's linearized current (model.loop_filter_response) at VC = STEP_VC is held to the AC
+    run's, each over its own low-frequency value, from 20 kHz to 5 MHz, over a grid of the five. Sets whose
+    sink mirror rings faster than the model's 10 ns step can follow are left out.
+    """
+    frequency, data = read_complex_table(folder / "sink_ac.txt", ["source"])
+    measured = data["source"]
+    if not measured[0].real < 0:
+        raise MeasureError("loop filter AC current does not fall with the error")
+    inside = (frequency >= AC_SPAN[0]) & (frequency <= AC_SPAN[1])
+    if inside.sum() < 10:
+        raise MeasureError("loop filter AC run does not cover 20 kHz to 5 MHz")
+    wanted = measured[inside] / measured[0]
+    axes = np.meshgrid(np.geomspace(5e-9, 1e-6, 12), np.geomspace(5e-9, 2e-6, 14), np.geomspace(3e-15, 3e-12, 16),
+                       np.geomspace(20e-9, 2e-6, 14), np.geomspace(30e-9, 30e-6, 16), indexing="ij")
+    names = ("input_time", "mirror_time", "sink_charge", "sink_lead_time", "sink_lag_time")
+    grid = {name: axis.ravel() for name, axis in zip(names, axes)}
+    diode = max(float(np.interp(0.0, parameters.sink_error, parameters.sink_current)), model.SINK_FLOOR)
+    ringing = np.sqrt(diode / (grid["sink_charge"] * grid["sink_lag_time"])) * model.SINK_STEP
+    base = model.loop_filter_response(parameters, np.array([1.0]), STEP_VC, grid)
+    cost = np.zeros(ringing.size)
+    for point, target in zip(frequency[inside], wanted):
+        response = model.loop_filter_response(parameters, np.array([point]), STEP_VC, grid) / base
+        cost += np.abs(np.log(response / target)) ** 2
+    cost[ringing > 0.3] = np.inf
+    best = int(np.argmin(cost))
+    return {name: float(values[best]) for name, values in grid.items()}
+
+
+def large_signal(folder, parameters):
+    """The mirrored current's slew limit, the zero device's knee and the gates' largest difference,
+    fitted to the stepped sink mirror output with the small-signal dynamics held.
+
+    The sink mirror of model.LoopFilter is run on the record's error over a grid of the three, and
+    the set with the least squared difference from the output current is kept.
     """
     step = model.SINK_STEP
     table = read_table(folder / "sink_step.txt", ["time", "error", "sink", "source"])
@@ -267,48 +321,31 @@ def sink_dynamics(folder, error, sink):
     if time.size < 100 or np.any(np.diff(time) <= 0):
         raise MeasureError("sink step record is too short or not in time order")
     grid = np.arange(time[0], time[-1], step)
-    static = np.maximum(np.interp(np.interp(grid, time, table["error"]), error, sink), model.SINK_FLOOR)
+    errors = np.interp(grid, time, table["error"])
     target = np.interp(grid, time, measured)
-    axes = np.meshgrid(np.geomspace(5e-9, 1e-6, 10), np.geomspace(3e-15, 3e-12, 16),
-                       np.geomspace(10e-9, 2e-6, 12), np.geomspace(30e-9, 30e-6, 16), indexing="ij")
-    mirrors, charges, leads, lags = (axis.ravel() for axis in axes)
-    mirror = 1 - np.exp(-step / mirrors)
-    decay = np.exp(-step / leads)
-    charge_gain = leads * (1 - decay) / charges
-    follow = step / lags
-    mirrored = np.full(charges.size, static[0])
+    p = parameters
+    # slew from 0.3 to 30 uA/us, which is A/s
+    knees, slews, swings = (axis.ravel() for axis in np.meshgrid(
+        np.geomspace(0.02, 5, 16), np.geomspace(0.3, 30, 14), np.geomspace(0.3, 4, 14), indexing="ij"))
+    limit = slews * step
+    follow_input = np.exp(-step / p.input_time)
+    mirror = 1 - np.exp(-step / p.mirror_time)
+    seen = errors[0]
+    mirrored = np.full(knees.size, max(float(np.interp(seen, p.sink_error, p.sink_current)), model.SINK_FLOOR))
     diode = mirrored.copy()
-    difference = np.zeros(charges.size)
-    cost = np.zeros(charges.size)
-    for value, wanted in zip(static, target):
+    difference = np.zeros(knees.size)
+    cost = np.zeros(knees.size)
+    for error, wanted in zip(errors, target):
         cost += (diode * np.exp(difference) - wanted) ** 2
-        mirrored += (value - mirrored) * mirror
-        difference = np.clip(difference * decay + (mirrored - diode) * charge_gain, -model.SINK_SWING,
-                             model.SINK_SWING)
-        diode = np.maximum(diode * np.exp(difference * follow), model.SINK_FLOOR)
+        seen = error + (seen - error) * follow_input
+        static = float(np.interp(seen, p.sink_error, p.sink_current))
+        mirrored += np.clip((static - mirrored) * mirror, -limit, limit)
+        zero = knees * np.tanh(difference / knees)
+        difference = np.clip(difference + (mirrored - diode) * step / p.sink_charge - zero * step / p.sink_lead_time,
+                             -swings, swings)
+        diode = np.maximum(diode * np.exp(zero * step / p.sink_lag_time), model.SINK_FLOOR)
     best = int(np.argmin(cost))
-    return {"mirror_time": float(mirrors[best]), "sink_charge": float(charges[best]),
-            "sink_lead_time": float(leads[best]), "sink_lag_time": float(lags[best])}
-
-
-def input_time(folder, parameters):
-    """Time constant of the error seen by every branch, fitted to the stepped copy's whole current
-    at VC = STEP_VC with the sink mirror already fitted."""
-    table = read_table(folder / "sink_step.txt", ["time", "error", "source"])
-    grid = np.arange(table["time"][0], table["time"][-1], model.CONTROL_STEP / 10)
-    errors = np.interp(grid, table["time"], table["error"])
-    target = np.interp(grid, table["time"], table["source"])
-    costs = []
-    candidates = np.geomspace(5e-9, 1e-6, 31)
-    for candidate in candidates:
-        parameters.input_time = float(candidate)
-        loop = model.LoopFilter(parameters, errors[0])
-        cost = 0.0
-        for error, wanted in zip(errors, target):
-            cost += (loop.current(STEP_VC) - wanted) ** 2
-            loop.advance(error, grid[1] - grid[0])
-        costs.append(cost)
-    return float(candidates[int(np.argmin(costs))])
+    return {"mirror_slew": float(slews[best]), "sink_knee": float(knees[best]), "sink_swing": float(swings[best])}
 
 
 def extract(folder, corner, vdd):
@@ -322,8 +359,8 @@ def extract(folder, corner, vdd):
     vref, vcm, peak, error, _ = tracking(folder)
     loop_vc, loop_error, loop_current = loop_table(folder)
     transfer_vc, transfer_input, transfer_output, limit = transfer(folder)
-    sink_error, sink, arm = sink_and_arm(folder)
-    sink_fit = sink_dynamics(folder, sink_error, sink)
+    sink_error, sink = sink_mirror(folder)
+    arm_voltage, arm_error, arm = arm_table(folder)
     hold_vc, hold, arm_level, arm_gate = floor_hold(folder)
     parameters = model.Parameters(
         corner=corner, vdd=float(vdd), vref=vref, vcm=vcm, input_loss=loss,
@@ -337,15 +374,20 @@ def extract(folder, corner, vdd):
         detector_error=error, detector_peak=peak, charge_shift_envelope=0.0, charge_shift_waveform=0.0,
         loop_vc=list(loop_vc), loop_error=list(loop_error), loop_current=loop_current,
         loop_capacitance=loop_capacitance(folder), sink_error=list(sink_error), sink_current=list(sink),
-        input_time=STEP_TIME, **sink_fit,
-        arm_error=list(sink_error), arm_current=list(arm), arm_capacitance=arm_capacitance(folder),
+        input_time=STEP_TIME, mirror_time=STEP_TIME, mirror_slew=1.0, sink_charge=STEP_CHARGE,
+        sink_lead_time=STEP_TIME, sink_lag_time=STEP_TIME, sink_knee=1.0, sink_swing=1.0,
+        arm_voltage=list(arm_voltage), arm_error=list(arm_error), arm_current=arm,
+        arm_capacitance=arm_capacitance(folder),
         arm_level=list(arm_level), arm_gate=list(arm_gate), hold_vc=list(hold_vc), hold_current=list(hold),
         gate_vc=list(gate_vc), gate_capacitance=list(gate_c),
         wire_capacitance=WIRE_VC, r_int=r_int, c_int=c_int, servo_weight=weight,
         output_offset=output_offset(folder), input_noise=input_noise(folder))
     try:
         parameters.check()
-        parameters.input_time = input_time(folder, parameters)
+        for name, value in small_signal(folder, parameters).items():
+            setattr(parameters, name, value)
+        for name, value in large_signal(folder, parameters).items():
+            setattr(parameters, name, value)
         parameters.charge_shift_envelope = model.envelope_shift(parameters, peak, error)
         parameters.charge_shift_waveform = model.waveform_shift(parameters, peak, error)
     except model.ParameterError as failure:

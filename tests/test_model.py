@@ -48,9 +48,9 @@ def hand_set(**changes):
         detector_error=0.0, detector_peak=0.05, charge_shift_envelope=0.0, charge_shift_waveform=0.0,
         loop_vc=list(vc), loop_error=list(errors), loop_current=current, loop_capacitance=6e-12,
         sink_error=list(sink_error), sink_current=list(SINK_IDLE + SINK_SPAN * np.tanh(sink_error / 0.03)),
-        input_time=1e-9, mirror_time=1e-9, sink_charge=1e-15, sink_lead_time=20e-9, sink_lag_time=100e-9,
-        arm_error=list(sink_error),
-        arm_current=list(np.where(sink_error > ARM_TRIP, ARM_CHARGE, -ARM_DISCHARGE)),
+        input_time=1e-9, mirror_time=1e-9, mirror_slew=100.0, sink_charge=20e-15, sink_lead_time=20e-9,
+        sink_lag_time=100e-9, sink_knee=5.0, sink_swing=4.0, arm_voltage=[0.0, 1.2], arm_error=list(sink_error),
+        arm_current=[list(np.where(sink_error > ARM_TRIP, ARM_CHARGE, -ARM_DISCHARGE))] * 2,
         arm_capacitance=ARM_CAPACITANCE, arm_level=[0.0, 0.5, 0.6, 1.2], arm_gate=[0.0, 0.0, 1.0, 1.0],
         hold_vc=[0.0, 0.3, 0.4, 1.2], hold_current=[6e-6, 3e-6, 0.0, 0.0],
         gate_vc=[0.3, 1.0], gate_capacitance=[0.5e-12, 2e-12], wire_capacitance=0.1e-12,
@@ -185,6 +185,16 @@ def test_armed_hold_sources_into_vc_below_the_floor_only():
     assert loop.current(0.8) == pytest.approx(model.loop_filter_current(parameters, 0.0, 0.8), abs=1e-12)
 
 
+def test_arm_node_stops_where_its_trip_point_meets_the_error():
+    # the trip point rises from 0 to 40 mV over the arm levels, so 10 mV holds the arm at 0.3 V
+    error = np.arange(-0.15, 0.15001, 1e-3)
+    rows = [list(1e-6 * (error - trip)) for trip in (0.0, 0.04)]
+    loop = model.LoopFilter(hand_set(arm_current=rows), 0.0)
+    for _ in range(400):
+        loop.advance(10e-3, 100e-9)
+    assert loop.arm == pytest.approx(0.3, abs=1e-3)
+
+
 def test_sink_mirror_overshoots_after_a_rise_and_dips_after_a_fall():
     parameters = hand_set(sink_charge=20e-15, sink_lead_time=100e-9, sink_lag_time=1e-6)
     loop = model.LoopFilter(parameters, 0.0)
@@ -198,6 +208,39 @@ def test_sink_mirror_overshoots_after_a_rise_and_dips_after_a_fall():
     assert excess[10:50].max() > 0.5e-6
     assert excess[60:200].min() < -0.1e-6
     assert abs(excess[-1]) < 0.1 * abs(excess).max()
+
+
+def test_sink_mirror_slews_and_saturates():
+    # 0.6 uA of step at 1 uA/us takes 0.6 us; the gate difference stops at the swing
+    parameters = hand_set(mirror_slew=1.0, sink_charge=20e-15, sink_lead_time=100e-9, sink_lag_time=1e-6,
+                          sink_knee=0.2, sink_swing=1.0)
+    loop = model.LoopFilter(parameters, 0.0)
+    mirrored = []
+    for _ in range(100):
+        loop.advance(0.15, 10e-9)
+        mirrored.append(loop.mirrored)
+        assert loop.difference <= 1.0
+    assert mirrored[29] - SINK_IDLE == pytest.approx(0.3e-6, rel=0.02)
+    assert loop.difference == pytest.approx(1.0)
+
+
+def test_small_signal_response_known_answer():
+    # with the sink mirror's poles far out, the current is the table's slope behind the input pole
+    parameters = hand_set(input_time=1e-6, mirror_time=1e-12, sink_charge=1e-18, sink_lead_time=1e-12,
+                          sink_lag_time=1e-12)
+    response = model.loop_filter_response(parameters, np.array([1.0, 1 / (2 * math.pi * 1e-6)]), 0.6)
+    assert response[0].real == pytest.approx(-10e-6, rel=1e-4)
+    assert abs(response[1]) == pytest.approx(10e-6 / math.sqrt(2), rel=1e-3)
+    assert np.angle(-response[1], deg=True) == pytest.approx(-45, abs=0.1)
+
+
+def test_small_signal_response_of_the_sink_path():
+    # well above a slow mirror's pole the sink's DC slope (0.6 uA over 30 mV, the tanh at zero) is
+    # no longer taken off the source side: -10 + 20 uA/V
+    parameters = hand_set(mirror_time=1e-6)
+    response = model.loop_filter_response(parameters, np.array([1e7]), 0.6)
+    slope = SINK_SPAN / 0.03
+    assert response[0].real == pytest.approx(-10e-6 + slope, rel=0.03)
 
 
 def test_boost_slews_vc_at_its_current_over_the_capacitance():
@@ -473,20 +516,58 @@ def test_floor_hold_known_answer(tmp_path):
     assert share[-1] == 1.0
 
 
+def write_arm_table(path, trips):
+    levels = np.linspace(0.0, 1.2, len(trips))
+    error = np.arange(-0.15, 0.15001, 2e-3)
+    rows = np.array([(level, value, 1e-6 * (value - trip)) for level, trip in zip(levels, trips) for value in error])
+    write_table(path, "v-sweep arm_v error arm_source", rows[:, 1], *rows.T)
+
+
+def test_arm_table_known_answer(tmp_path):
+    write_arm_table(tmp_path / "arm_table.txt", [0.0, 0.01, 0.02])
+    levels, errors, current = model_bench.arm_table(tmp_path)
+    assert levels == pytest.approx([0.0, 0.6, 1.2])
+    assert np.interp(0.03, errors, current[2]) == pytest.approx(10e-9, rel=1e-6)
+    assert np.interp(0.0, errors, current[1]) == pytest.approx(-10e-9, rel=1e-6)
+
+
 def test_arm_that_never_trips_fails(tmp_path):
-    error = np.arange(-0.15, 0.15001, 1e-3)
-    write_table(tmp_path / "arm.txt", "v-sweep error sink arm_source", error, error,
-                np.full(error.size, 0.7e-6), np.full(error.size, -50e-9))
+    write_arm_table(tmp_path / "arm_table.txt", [0.2, 0.2, 0.2])
     with pytest.raises(MeasureError):
-        model_bench.sink_and_arm(tmp_path)
+        model_bench.arm_table(tmp_path)
+    write_arm_table(tmp_path / "arm_table.txt", [0.0, 0.01])
+    with pytest.raises(MeasureError):
+        model_bench.arm_table(tmp_path)
 
 
-def test_sink_fit_recovers_its_own_parameters(tmp_path):
+def test_small_signal_fit_recovers_its_own_parameters(tmp_path):
+    # an AC table made by the model's own response with parameters on the fitting grid
+    parameters = hand_set(sink_lag_time=1e-6)
+    wanted = {"input_time": float(np.geomspace(5e-9, 1e-6, 12)[6]),
+              "mirror_time": float(np.geomspace(5e-9, 2e-6, 14)[4]),
+              "sink_charge": float(np.geomspace(3e-15, 3e-12, 16)[4]),
+              "sink_lead_time": float(np.geomspace(20e-9, 2e-6, 14)[5]),
+              "sink_lag_time": float(np.geomspace(30e-9, 30e-6, 16)[9])}
+    frequency = np.geomspace(1e3, 1e8, 51)
+    current = model.loop_filter_response(parameters, frequency, model_bench.STEP_VC, wanted)
+    write_table(tmp_path / "sink_ac.txt", "frequency source source", frequency, current.real, current.imag)
+    fit = model_bench.small_signal(tmp_path, parameters)
+    for name, value in wanted.items():
+        assert fit[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_small_signal_fit_refuses_a_rising_current(tmp_path):
+    frequency = np.geomspace(1e3, 1e8, 51)
+    write_table(tmp_path / "sink_ac.txt", "frequency source source", frequency, np.full(51, 1e-5), np.zeros(51))
+    with pytest.raises(MeasureError):
+        model_bench.small_signal(tmp_path, hand_set())
+
+
+def test_large_signal_fit_recovers_its_own_parameters(tmp_path):
     # a record made by the model's own mirror with parameters on the fitting grid
-    parameters = hand_set(mirror_time=float(np.geomspace(5e-9, 1e-6, 10)[7]),
-                          sink_charge=float(np.geomspace(3e-15, 3e-12, 16)[3]),
-                          sink_lead_time=float(np.geomspace(10e-9, 2e-6, 12)[5]),
-                          sink_lag_time=float(np.geomspace(30e-9, 30e-6, 16)[9]))
+    parameters = hand_set(input_time=50e-9, mirror_time=20e-9, sink_charge=10e-15, sink_lead_time=50e-9,
+                          sink_lag_time=1e-6, mirror_slew=float(np.geomspace(0.3, 30, 14)[4]),
+                          sink_knee=float(np.geomspace(0.02, 5, 16)[6]), sink_swing=float(np.geomspace(0.3, 4, 14)[8]))
     time = np.arange(0.0, 6e-6, model.SINK_STEP)
     error = np.where((time > 1e-6) & (time < 1.4e-6), 0.2, np.where(time > 3e-6, 0.02, 0.0))
     loop = model.LoopFilter(parameters, 0.0)
@@ -495,8 +576,7 @@ def test_sink_fit_recovers_its_own_parameters(tmp_path):
         sink.append(loop.diode * math.exp(loop.difference))
         loop.advance(value, model.SINK_STEP)
     write_table(tmp_path / "sink_step.txt", "time error sink source", time, error, sink, np.zeros(time.size))
-    fit = model_bench.sink_dynamics(tmp_path, parameters.sink_error, parameters.sink_current)
-    assert fit["mirror_time"] == pytest.approx(parameters.mirror_time, rel=1e-6)
-    assert fit["sink_charge"] == pytest.approx(parameters.sink_charge, rel=1e-6)
-    assert fit["sink_lead_time"] == pytest.approx(parameters.sink_lead_time, rel=1e-6)
-    assert fit["sink_lag_time"] == pytest.approx(parameters.sink_lag_time, rel=1e-6)
+    fit = model_bench.large_signal(tmp_path, parameters)
+    assert fit["mirror_slew"] == pytest.approx(parameters.mirror_slew, rel=1e-6)
+    assert fit["sink_knee"] == pytest.approx(parameters.sink_knee, rel=1e-6)
+    assert fit["sink_swing"] == pytest.approx(parameters.sink_swing, rel=1e-6)

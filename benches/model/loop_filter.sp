@@ -2,7 +2,7 @@ ravagc model: loop filter output current against VENV less VREF and against VC
 * VC is held at 41 levels from 0 to VDD and the error VENV - VREF is swept at each, finely near the
 * balance and coarsely out to the boost. The table holds Gm, the finite gain, the offset and the
 * boost, with the floor hold's arm node forced low. The hold and its arm node come from the same
-* copy with the arm node forced; loop_filter_step.sp steps the error for the sink mirror.
+* copy with the arm node forced; loop_filter_step.sp steps the error and runs the AC response.
 
 vsup vdd 0 {vdd}
 vbench bsup 0 {vdd}
@@ -49,14 +49,24 @@ let cloop = -imag(i(vvc)) / (2 * pi * 100k)
 let vc_v = 0.65
 wrdata cloop.txt vc_v cloop
 
-* sink mirror output and the arm node's current against the error, arm node at mid-rail
+* sink mirror output against the error, arm node at mid-rail
 alter vvc dc = 0.65
 alter varm dc = 0.6
 dc verr -150m 150m 1m
 let error = v(venv) - v(vref)
 let sink = @n.xlf.xsink_out_on.nsg13_lv_nmos[ids]
+wrdata arm.txt error sink
+
+* arm node's current against the error at 11 arm levels, as its trip point moves with the level
+let astep = vmax / 10
+let astop = vmax + astep / 2
+set asteps = "$&astep"
+set astops = "$&astop"
+dc verr -150m 150m 2m varm 0 $astops $asteps
+let arm_v = v(xlf.arm)
+let error = v(venv) - v(vref)
 let arm_source = i(varm)
-wrdata arm.txt error sink arm_source
+wrdata arm_table.txt arm_v error arm_source
 
 * arm node capacitance
 alter verr dc = 0
