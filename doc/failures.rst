@@ -322,20 +322,47 @@ Model
 - The waveform model took 1.06 s for a 1 ms record with the loop filter's 10 ns substeps, over the
   1 s aim. The substeps now run on local variables and the compression rows are taken from a
   2.5 mV grid of VC: 0.43 to 0.75 s in the model bench runs with other simulations running.
-- Open: the loop filter's fitted time constants are large-signal ones, and applied to small
-  signals they put the model's loop filter peaking at 160 kHz (+6.8 dB) where the transistors'
-  peaks at 630 kHz (+2.1 dB) at tt, with 29 deg of lag at 200 kHz against 4 deg (AC run of the
-  loop filter at VC = 0.65 V against the model's linearized current). At tt this still gives
-  settling figures within the model's aim on ten of the twelve steps (Model). At ff_cold the
-  model's loop rings after a step down and three of the four settling steps miss their aim, and
-  at ss_cold it cycles after the steps at high gain (VC between 0.83 and 0.88 V with the output
-  between -4.9 and +1.4 dB at 32 mVpp), where the transistors settle in 3.5 to 5.4 us. Two fixes
-  were tried on the tt and ss_cold tables. Fitting the step and the AC run together followed the
+- The loop filter's fitted time constants were large-signal ones, and applied to small signals
+  they put the model's loop filter peaking at 160 kHz (+6.8 dB) where the transistors' peaks at
+  630 kHz (+2.1 dB) at tt, with 29 deg of lag at 200 kHz against 4 deg (AC run of the loop filter
+  at VC = 0.65 V against the model's linearized current). At ff_cold the model's loop rang after a
+  step down and three of the four settling steps missed their aim, and at ss_cold it cycled
+  after the steps at high gain (VC between 0.83 and 0.88 V with the output between -4.9 and +1.4
+  dB at 32 mVpp), where the transistors settle in 3.5 to 5.4 us. Two fixes were tried first on
+  the tt and ss_cold tables and reverted. Fitting the step and the AC run together followed the
   AC response closely up to 2 MHz, but the large-signal undershoot and the ringing after a step
-  down were lost, and every step at tt missed its aim. A slew limit on the
-  mirrored current in place of its lag missed seven of the eight acquisition steps. A model of
-  the zero device's saturation, which limits the diode gate's charging current, is the likely
-  next step.
+  down were lost, and every step at tt missed its aim. A slew limit on the mirrored current in
+  place of its lag missed seven of the eight acquisition steps. The stepped testbench with the
+  mirror's nodes saved (VC held at 0.7 V, tt) showed the cause: after a 200 mV step sink_in
+  rises 200 mV in 0.45 us, charged by the mirrored current, while sink_gate moves only 24 mV
+  through the saturated zero device, and the output current compresses to 3.9 uA at 170 mV of gate difference. The five
+  small-signal parameters are now fitted to an AC run added to loop_filter_step.sp, and three
+  large-signal ones that leave the linearized current alone (a slew limit on the mirrored
+  current, the zero device's saturation and the largest gate difference) to the stepped output.
+  The model's loop filter then follows the AC run within 10% rms from 20 kHz to 5 MHz (Model),
+  and the loop settles after every step at the five corners.
+- Three more large-signal forms were tried on the same record and not kept. The zero device's
+  saturation alone fitted best with no saturation at all, and its overshoot came 0.3 us early
+  (5.9 uA at 0.2 us after the step where the transistors carry 1.2 uA). A compressive output law
+  in place of the hard limit on the gate difference, and a gate charge that grows with the
+  output current (the inversion charge of the output stack), lowered the fit's residual by at most
+  a quarter, and neither changed the fast fall of the model's sink current between 0.8 and 1.0 us
+  after the step, where the transistors' current decays over 0.9 us from its peak.
+- With the new dynamics the model's loop at ss_cold stopped after 32 to 320 mVpp at VC = 0.694 V
+  and +2.3 dB, with the error held at 14.4 mV. The arm comparator's current had been read at one
+  arm node voltage (0.6 V), where it trips at 14 mV of error, so the arm node rose to the rail and
+  the armed hold balanced the OTA above the floor. In the transistors the trip point rises with
+  the arm node's voltage, from 4 mV at 0.2 V to 22 mV at 1.0 V at ss_cold (18 to 26 mV from 0.6
+  to 1.0 V at tt), so the arm falls back and releases the hold. loop_filter.sp now sweeps the
+  error at 11 arm node voltages, and the model reads the arm current from that table.
+- Choosing the small-signal set among those with a similar AC fit by the residual of the step
+  fit moved the settling figures both ways (two steps of four within the aim at tt and one at
+  ss_cold, against one and two), so the AC fit alone sets them.
+- Open: the model settles faster than the transistors after the steps down at tt (2.316 us
+  after 200 to 20 mVpp against 4.458 us). There the transistors' VC overshoots by about 15 mV
+  after the up boost, VENV jumps back 15 mV over VREF and the output dips to -1.9 dB about 1.2 us
+  later, where the model's dips to -0.8 dB. After 20 to 200 mVpp the model's VC climbs back from
+  the floor faster than the transistors', because its sink current falls 0.3 us early.
 - Open: the first output peak after 20 to 200 mVpp is 1.31 Vpp in the model, from the cells' DC
   transfer at VC = 0.92 V, and 1.19 Vpp in the transistors at tt, which clip near VCM + 0.3 V per
   side at 1 MHz. The hold node then peaks at 0.93 V in the model and 1.00 V in the transistors,

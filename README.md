@@ -318,8 +318,8 @@ its run folder, and then runs the regulation staircase on transistors at the sam
 | input network, vga cells | forward.sp | each cell's DC gain at 41 VC levels in the channel's loads, the cascade's -3 dB point at VC = VDD, the large-signal DC transfer at 7 VC levels (compression, and the output limit at VC = VDD), the output common mode, the shunt gates' capacitance on VC |
 | servo | servo.sp | R_int, C_int, the servo weight k and the input loss of servo_net, the output offset with the servo closed, and the input noise from .noise at maximum gain |
 | peak detector | detector.sp | charging current against the input's overdrive above VENV, bleed and fast discharge against VENV, the hold capacitance, and e, VREF and VCM from a 200 mVpp sine behind the second vga's output impedance |
-| loop filter | loop_filter.sp | output current against VENV - VREF (0.25 mV steps within 6 mV, 5 mV steps out to 150 mV) at 41 VC levels with the floor hold's arm node forced low, which holds Gm, the finite gain, the offset and the boost; the output capacitance with C_loop; the sink mirror's output and the arm node's current against the error, the arm node's capacitance, the armed hold's current against VC and its share against the arm node's voltage |
-| loop filter | loop_filter_step.sp | the sink mirror's output and the whole output current with VC held at 0.65 V while the error is stepped, for the time constants below |
+| loop filter | loop_filter.sp | output current against VENV - VREF (0.25 mV steps within 6 mV, 5 mV steps out to 150 mV) at 41 VC levels with the floor hold's arm node forced low, which holds Gm, the finite gain, the offset and the boost; the output capacitance with C_loop; the sink mirror's output against the error, the arm node's current against the error at 11 arm node voltages, the arm node's capacitance, the armed hold's current against VC and its share against the arm node's voltage |
+| loop filter | loop_filter_step.sp | with VC held at 0.65 V, the output current's AC response to the error from 1 kHz to 100 MHz, and the sink mirror's output while the error is stepped, for the dynamics below |
 
 The loop settles where the loop filter's current is zero. VENV then sits at VREF plus the loop
 filter's balance error at that VC, and also at VCM plus the output common-mode offset plus the
@@ -334,23 +334,33 @@ an integrator whose high-pass corner is A k /(2 pi R_int C_int) for the cells' g
 The steps are set by the loop filter's slow internal nodes, which the DC table cannot hold. After a
 step up the hold node charges to the clipped peak, the down boost and the sink mirror pull VC
 down, and the sink mirror then keeps sinking three times its tail current for about half a
-microsecond, because its output gate (sink_in) runs ahead of the input diode's gate, which
-charges slowly through the zero device. VC undershoots the span until the floor hold, armed
-through its arm capacitor, brings it back, and the climb from there at the bare OTA rate sets
-the settling time. The model therefore carries, besides VC and VENV:
+microsecond. Its output gate (sink_in) is charged by the mirrored current, which the input pair's
+tail limits, while the input diode's gate (sink_gate) can only follow through the zero device,
+which saturates. In a stepped testbench with these nodes saved (tt, VC held at 0.7 V) sink_in
+rises 200 mV in 0.45 us while sink_gate moves 24 mV. VC undershoots the span until the floor
+hold, armed through its arm capacitor, brings it back, and the climb from there at the bare OTA
+rate sets the settling time. In small signals the same nodes are fast: the AC run of the loop
+filter peaks at 630 kHz with +2.1 dB and lags by 4 deg at 200 kHz (tt). The model therefore carries, besides VC and VENV:
 
 | state | equation | parameters (tt) |
 |---|---|---|
-| error seen by every branch | first-order lag of VENV - VREF | input_time 84 ns |
-| current mirrored into the sink mirror | first-order lag of its DC value at that error | mirror_time 0.56 us |
-| sink mirror gates | w, the gate difference over the slope voltage, charges with the mirrored current less the diode's over sink_charge and decays with sink_lead_time; the logarithm of the diode's current moves at w / sink_lag_time; the output is the diode's current times exp(w) | sink_charge 30 fC, sink_lead_time 0.18 us, sink_lag_time 7.5 us |
-| arm node | integrates the arm comparator's current against the error on its capacitance, between 0 and VDD | arm_capacitance 58 fF |
+| error seen by every branch | first-order lag of VENV - VREF | input_time 236 ns |
+| current mirrored into the sink mirror | first-order lag of its DC value at the lagged error, slewing at most at mirror_slew | mirror_time 50 ns, mirror_slew 0.61 uA/us |
+| sink mirror gates | w, the gate difference over the slope voltage, charges with the mirrored current less the diode's over sink_charge and loses the zero device's current z over sink_lead_time; the logarithm of the diode's current moves at z / sink_lag_time; z = sink_knee tanh(w / sink_knee); w stops at sink_swing; the output is the diode's current times exp(w) | sink_charge 4.8 fC, sink_lead_time 20 ns, sink_lag_time 0.75 us, sink_knee 0.38, sink_swing 1.21 |
+| arm node | integrates the arm comparator's current, read against the error and the arm node's own voltage, on its capacitance, between 0 and VDD | arm_capacitance 58 fF |
 
 The loop filter's current is its DC table at the lagged error (measured with the arm node held
 low), plus the sink mirror's excess over its DC value, plus the armed hold's current at VC times
-the arm node's share. The four mirror parameters are fitted on a grid to the sink mirror's output
-in loop_filter_step.sp, whose error rises to 200 mV for 0.4 us, then to 100 mV for 0.2 us and
-to 30 mV for 1 us. The input time constant is then fitted to that copy's whole output current.
+the arm node's share. The five small-signal parameters (input_time, mirror_time, sink_charge,
+sink_lead_time, sink_lag_time) are fitted on a grid to the AC run in loop_filter_step.sp, from
+20 kHz to 5 MHz, through the model's own linearized current (`loop_filter_response`). With these
+held, the three large-signal ones (mirror_slew, sink_knee, sink_swing) are fitted to the sink
+mirror's output in the same deck's transient, whose error rises to 200 mV for 0.4 us, then to
+100 mV for 0.2 us and to 30 mV for 1 us. They leave the small-signal response alone, so the
+model keeps the AC run's poles and still overshoots after a large step. The arm comparator's
+trip point rises with the arm node's voltage (at ss_cold from 4 mV of error at 0.2 V to 22 mV at
+1.0 V), so its current is a table over both.
+
 The cells' output follows their DC transfer at the held VC, interpolated between the 7 levels, so
 they compress before the limit. The envelope model applies this to the input peak, and the
 waveform model to the instantaneous input on a 2.5 mV grid of VC.
@@ -360,66 +370,88 @@ waveform model to the instantaneous input on a 2.5 mV grid of VC.
 | `Parameters.load(path)`, `Parameters.save(path)` | the parameters as JSON; a missing, garbled or incomplete file raises ParameterError |
 | `settle(parameters, input_vpp)` | settled differential output in Vpp for a steady 1 MHz input |
 | `run_envelope(parameters, times, input_vpp)` | output Vpp at each time for a 1 MHz input whose Vpp is held from each sample to the next, stepped at 50 ns from the state settled on the first level |
-| `run_waveform(parameters, times, vin)` | differential output for any sampled differential input, from VC = 0 unless vc_start is given; 0.5 to 0.7 s for a 1 ms record at 20 ns steps |
+| `run_waveform(parameters, times, vin)` | differential output for any sampled differential input, from VC = 0 unless vc_start is given; 0.4 to 0.9 s for a 1 ms record at 20 ns steps |
+| `loop_filter_response(parameters, frequency, vc)` | the loop filter's small-signal current into VC per volt of error, complex, at zero error |
 | `MODE_TABLE` | the test-mode decode of ravagc/modes.py; `test=1, vforce=V` opens the loop in both run functions, and ATEST is VENV |
 
 The figures below are from `signoff sim signoff/ravagc.toml model --corner C --samples 0` at each
-corner on commit ff2452d, with the vga simulated from its extraction and every other cell from its
+corner on commit 36076bd, with the vga simulated from its extraction and every other cell from its
 schematic. agreement_db is the largest difference over the five levels of the regulation staircase
 between the model and the transistors (the specification's limit is 0.5 dB), and slope_ratio is
 from the model's gain curve. The loop filter's DC gain is read from the balance error's slope
 against VC in the loop filter table, at the table's levels from 0.35 to 1.0 V. The CPU time is the
-whole bench, block testbenches and staircase included, with other simulations running on the
-machine, and the 1 ms figure is run_waveform on the bench's parameters in the same run.
+whole bench, block testbenches and staircase included, with two corners running at once and other
+simulations on the machine, and the 1 ms figure is run_waveform on the bench's parameters in the
+same run (0.37 to 0.51 s for tt's parameters on a quieter machine).
 
 | corner | agreement_db | slope_ratio | loop filter DC gain, lowest (at VC) | at 0.5 / 0.65 / 0.8 / 0.95 V (dB) | e (mV) | servo corner at VC = VDD (kHz) | input noise (nV/rtHz) | CPU (s) | 1 ms record (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.024 | 1.391 | 56.5 (0.99 V) | 69.8 / 67.3 / 66.0 / 59.5 | 4.26 | 85 | 10.1 | 228 | 0.48 |
-| ss_cold | 0.023 | 1.398 | 25.5 (1.00 V) | 78.9 / 64.5 / 61.2 / 47.0 | 4.31 | 65 | 9.5 | 249 | 0.43 |
-| ss_hot | 0.043 | 1.607 | 13.0 (1.00 V) | 64.0 / 61.7 / 58.5 / 28.6 | 4.53 | 46 | 14.4 | 196 | 0.75 |
-| ff_cold | 0.023 | 1.320 | 64.4 (0.99 V) | 80.4 / 71.1 / 69.6 / 66.0 | 4.28 | 117 | 7.8 | 227 | 0.57 |
-| ff_hot | 0.062 | 1.442 | 57.8 (0.36 V) | 59.6 / 61.0 / 61.6 / 61.5 | 4.04 | 90 | 11.4 | 178 | 0.48 |
+| tt | 0.024 | 1.391 | 56.5 (0.99 V) | 69.8 / 67.3 / 66.0 / 59.5 | 4.26 | 85 | 10.1 | 209 | 0.86 |
+| ss_cold | 0.023 | 1.398 | 25.5 (1.00 V) | 78.9 / 64.5 / 61.2 / 47.0 | 4.31 | 65 | 9.5 | 221 | 0.77 |
+| ss_hot | 0.043 | 1.607 | 13.0 (1.00 V) | 64.0 / 61.7 / 58.5 / 28.6 | 4.53 | 46 | 14.4 | 185 | 0.48 |
+| ff_cold | 0.023 | 1.320 | 64.4 (0.99 V) | 80.4 / 71.1 / 69.6 / 66.0 | 4.28 | 117 | 7.8 | 225 | 0.52 |
+| ff_hot | 0.062 | 1.442 | 57.8 (0.36 V) | 59.6 / 61.0 / 61.6 / 61.5 | 4.04 | 90 | 11.4 | 176 | 0.94 |
 
 The loop filter's gain falls below the plan's 50 dB near VC = 1.0 V at the 1.08 V corners, as
 recorded in Design failures (Loop filter). With the planted shunt fault applied to a copy and the
 layout rebuilt, the model's slope ratio at tt read 2.60 (limit 2) and agreement_db 0.039 dB on
 commit 3515e04.
 
+The loop filter's small-signal current is compared with the AC run in each bench's own
+loop_filter_step.sp, as the model's linearized current at VC = 0.65 V, both over their
+low-frequency values. The model before is the one of commit ff2452d, read at tt the same way.
+
+| corner | peak, transistors (kHz, dB) | peak, model | phase at 200 kHz, transistors / model (deg) | at 1 MHz, transistors / model (dB, deg) | rms error 20 kHz to 5 MHz |
+|---|---|---|---|---|---|
+| tt | 631, +2.1 | 501, +1.6 | -3.7 / -4.2 | +0.7, -62 / -0.1, -59 | 9% |
+| ss_cold | 794, +3.8 | 794, +3.4 | +0.5 / +1.3 | +3.2, -56 / +3.2, -50 | 8% |
+| ss_hot | 398, +2.2 | 398, +2.0 | -5.4 / -4.8 | -1.8, -73 / -1.1, -67 | 9% |
+| ff_cold | 794, +2.4 | 631, +2.4 | -2.7 / -0.4 | +2.3, -47 / +1.8, -49 | 8% |
+| ff_hot | 398, +1.0 | 316, +1.5 | -8.5 / -7.6 | -2.0, -66 / -2.3, -66 | 10% |
+
+The model before peaked at 160 kHz with +6.8 dB and lagged by 29 deg at 200 kHz (tt).
+
 The steps were compared with the transistors at tt on the acquisition record's input profile
 (its deck, commit 9d54a63 of the records) and at tt, ss_cold and ff_cold on the settling
 testbench's, with the transistor runs made from the committed decks plus saved internal nodes, on
-the circuits of commit ff2452d.
-The model is run_envelope on each corner's parameters from the runs above, read as the
-acquisition record reads it; the transistors are read by the settling testbench's measurement.
-The model's aim is to come within 30% or 0.7 us of the transistors, whichever is larger.
+the circuits of commit ff2452d, which the loop filter still has. At ss_hot and ff_hot the
+transistor figures are the settling rows of the last CI run, which report the worse of the two
+steps up and of the two steps down. The model is run_envelope on each corner's parameters from
+the runs above, read as the acquisition record reads it; the transistors are read by the
+settling testbench's measurement. The model's aim is to come within 30% or 0.7 us of the
+transistors, whichever is larger. Every step settles in the model at every corner, with under
+0.15 mV of VC ripple left at the end of each step.
 
 | step (mVpp) | transistors (us) | model (us) | model before (us) | envelope difference (dB) |
 |---|---|---|---|---|
-| 20 to 200 | 3.055 | 3.636 | 0.823 | +2.63 |
-| 200 to 20 | 4.458 | 5.105 | 2.715 | +5.73 |
-| 25.2 to 251.8 | 2.022 | 1.210 (missed) | 0.859 | +1.87 |
-| 251.8 to 25.2 | 4.516 | 5.127 | 2.653 | +5.56 |
-| 31.7 to 317 | 0.908 | 0.486 | 0.957 | +1.35 |
-| 317 to 31.7 | 4.517 | 5.237 | not settled | +5.56 |
-| 20 to 320 | 0.983 | 2.419 (missed) | 0.960 | +2.20 |
-| 320 to 20 | 5.363 | 5.419 | 2.946 | +6.73 |
+| 20 to 200 | 3.055 | 1.884 (missed) | 3.636 | +2.61 |
+| 200 to 20 | 4.458 | 2.337 (missed) | 5.105 | +2.99 |
+| 25.2 to 251.8 | 2.022 | 1.514 | 1.210 (missed) | +1.73 |
+| 251.8 to 25.2 | 4.516 | 2.344 (missed) | 5.127 | +2.92 |
+| 31.7 to 317 | 0.908 | 1.705 (missed) | 0.486 | +1.47 |
+| 317 to 31.7 | 4.517 | 3.892 | 5.237 | +2.94 |
+| 20 to 320 | 0.983 | 0.997 | 2.419 (missed) | +1.08 |
+| 320 to 20 | 5.363 | 4.134 | 5.419 | +4.04 |
 
 | corner | 20 to 200 | 200 to 20 | 32 to 320 | 320 to 32 |
 |---|---|---|---|---|
-| tt | 3.055 / 3.626 | 4.458 / 5.083 | 0.898 / 0.450 | 4.525 / 5.203 |
-| ss_cold | 3.522 / 11.71 (missed) | 5.400 / not settled | 0.978 / not settled | 4.956 / 14.01 (missed) |
-| ff_cold | 2.423 / 1.693 (missed) | 1.797 / 3.463 (missed) | 1.135 / 0.628 | 1.808 / 3.672 (missed) |
+| tt | 3.055 / 1.832 (missed) | 4.458 / 2.316 (missed) | 0.898 / 1.729 (missed) | 4.525 / 3.867 |
+| ss_cold | 3.522 / 1.654 (missed) | 5.400 / 4.110 | 0.978 / 2.875 (missed) | 4.956 / 4.512 |
+| ss_hot | 2.644 (worse up) / 2.879 | 3.572 (worse down) / 3.306 | 2.644 (worse up) / 2.099 | 3.572 (worse down) / 3.286 |
+| ff_cold | 2.423 / 1.891 | 1.797 / 1.729 | 1.135 / 0.954 | 1.808 / 3.584 (missed) |
+| ff_hot | 3.146 (worse up) / 3.508 | 2.760 (worse down) / 2.330 | 3.146 (worse up) / 0.639 | 2.760 (worse down) / 2.309 |
 
-The second table gives transistors / model in us on the settling testbench. The envelope
-difference is the model less the transistors at the transistors' half-cycle peaks within the
-step's window, the one furthest from zero; it was 4.3 to 8.0 dB before. Most of what is left
-comes from steep edges that the model reaches 0.1 to 0.3 us apart from the transistors, and
-from the 1 MHz ripple of the transistors' VENV after a step down, which the envelope model
-averages away. At tt the model settles within its aim on ten of the twelve steps. After 25.2 to
-251.8 and 20 to 320 mVpp its VC climbs back from the floor faster than the transistors' and
-overshoots, so the envelope crosses into the band early or leaves it again. The fitted mirror
-time constants are large-signal ones, and in small signals they give the model's loop filter a
-peak of +6.8 dB at 160 kHz where the transistors' has +2.1 dB at 630 kHz (tt). At ff_cold the
-loop then rings after a step down, and at ss_cold it falls into a cycle at high gain (Design
-failures, section Model). Use the model for settled levels and long records at every corner,
-and for step responses at tt only.
+The second table gives transistors / model in us on the settling testbench. Before, at ss_cold
+the model cycled after 200 to 20 and 32 to 320 mVpp and took 11.7 and 14.0 us on the other two
+steps, and at ff_cold it rang after the steps down (3.5 and 3.7 us). The envelope difference is
+the model less the transistors at the transistors' half-cycle peaks within the step's window, the
+one furthest from zero; it was 1.4 to 6.7 dB before. At tt the model now settles within its aim
+on four of the eight acquisition steps and one of the four settling steps, against ten of twelve
+before. After most steps it settles too early: after a step up its sink current falls about
+0.3 us early, so VC climbs back from the floor sooner, and after a step down the transistors' VC
+overshoots, VENV jumps 15 mV over VREF and the output dips to -1.9 dB, where the model's dips to
+-0.8 dB (Design failures, section Model). After 32 to 320 mVpp at tt and ss_cold and 320 to 32
+mVpp at ff_cold it settles late instead. The misses are 0.8 to 2.2 us. At ss_hot and ff_hot each
+model figure is set against the worse transistor step of its direction, so the 0.639 us after 32
+to 320 mVpp at ff_hot is not judged. Use the model for settled levels, long records and loop
+stability at every corner, and take its settling times as within about 2 us.
