@@ -363,6 +363,14 @@ Model
   after the up boost, VENV jumps back 15 mV over VREF and the output dips to -1.9 dB about 1.2 us
   later, where the model's dips to -0.8 dB. After 20 to 200 mVpp the model's VC climbs back from
   the floor faster than the transistors', because its sink current falls 0.3 us early.
+- Open: the margin at ss_cold is small. Fitting the large-signal parameters on the 200 mV step
+  of the record alone gave a lower knee there (0.38 against 0.55), and the model's loop then took
+  9.4 us after 320 to 32 mVpp, with VC swinging down by 150 mV twice when the error came back
+  above VREF and the sink mirror overshot again. The committed fit settles in 4.5 us there.
+- Open: the up boost's output mirror (xup_diode, xup_out) has large gates and a small diode
+  current, so it releases slowly after a step down, which is likely the cause of the transistors'
+  VC overshoot above. The model gives every branch the same input lag, and a table of the up
+  boost's own current would be needed to model it.
 - Open: the first output peak after 20 to 200 mVpp is 1.31 Vpp in the model, from the cells' DC
   transfer at VC = 0.92 V, and 1.19 Vpp in the transistors at tt, which clip near VCM + 0.3 V per
   side at 1 MHz. The hold node then peaks at 0.93 V in the model and 1.00 V in the transistors,
