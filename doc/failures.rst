@@ -365,7 +365,7 @@ Model
   the floor faster than the transistors', because its sink current falls 0.3 us early.
 - Open: the margin at ss_cold is small. Fitting the large-signal parameters on the 200 mV step
   of the record alone gave a lower knee there (0.38 against 0.55), and the model's loop then took
-  9.4 us after 320 to 32 mVpp, with VC swinging down by 150 mV twice when the error came back
+  9.4 us after 320 to 32 mVpp, with VC swinging down by 150 and then 100 mV when the error came back
   above VREF and the sink mirror overshot again. The committed fit settles in 4.5 us there.
 - Open: the up boost's output mirror (xup_diode, xup_out) has large gates and a small diode
   current, so it releases slowly after a step down, which is likely the cause of the transistors'
