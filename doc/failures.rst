@@ -296,8 +296,9 @@ Model
   interval's mean VENV: about 0.3 s on an idle machine.
 - The model's steps settled faster than the transistors' and one failed to settle at all. In the
   acquisition record at tt the model took 0.82 us after 20 to 200 mVpp against 3.06 us, 2.72
-  against 4.46 us after 200 to 20 mVpp, and never came within 1.5 dB after 317 to 31.7 mVpp, with
-  the envelope up to 8 dB apart. Run against the transistors' own VENV the loop filter model gave
+  against 4.46 us after 200 to 20 mVpp, with the envelope up to 8 dB apart. (The record first
+  read the step from 317 to 31.7 mVpp as never settled. That was a slip of the record's window,
+  described under Long records; the model had settled in 2.72 us.) Run against the transistors' own VENV the loop filter model gave
   no undershoot of VC after a step up, and run against the transistors' outputs the detector
   model matched their VENV, so the loop filter was the block to fix. A testbench with VC held
   and the error stepped showed why: the sink mirror's output reaches 3.9 uA, three times the
