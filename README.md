@@ -29,8 +29,11 @@ by a resistor ratio rather than by an absolute voltage.
 
 The offset servo is a fully differential two-stage Miller op-amp in an integrator. It integrates
 the output difference and feeds it back to the first VGA's gates through 20 kohm rppd resistors,
-while the input arrives through 1 kohm. This gives the channel a high-pass corner of about 82 kHz
-at tt and maximum gain (111 kHz at ff_cold), and the output offset becomes the op-amp's own offset.
+while the input arrives through 1 kohm. This gives the channel a high-pass corner of about 85 kHz
+at tt and maximum gain (117 kHz at ff_cold), and the output offset becomes the op-amp's own offset.
+
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics
+over the corners and mismatch seeds, the test mode and the main curves.
 
 ## Results
 

@@ -93,6 +93,20 @@ servo's high-pass, which moves with the gain.
 Settled output against input level. Left: the output waveform at 80 mVpp in. Right: the output
 envelope while the input steps through 20, 40, 80, 160 and 320 mVpp.
 
+![acquisition](plots/acquisition.png)
+
+Acquisition after every 20 dB step within the span and the full 24 dB step, transistors against
+the behavioural model (`make acquisition-record`, doc/records/acquisition.md). After a step up
+the output clips for a few cycles, the loop pulls VC below the span and the floor hold brings it
+back. After a step down the detector's fast discharge follows the output until VENV is within
+20 mV of VREF, and the loop filter's boost raises VC.
+
+![52-tone input](plots/ofdm.png)
+
+A 52-tone OFDM input (subcarriers -26 to 26 on the 312.5 kHz grid, new QPSK data every 3.2 us),
+transistors against the model (`make ofdm-record`, doc/records/ofdm.md). The detector follows the
+output's peaks, so the loop regulates the peak of the output, about 12 dB above its RMS.
+
 ## Functional description
 
 ### Signal path
@@ -147,6 +161,20 @@ falls, the loop restarts from the forced VC without a gain step.
 The decode (test_ctrl) is written in SystemVerilog, rtl/test_ctrl.sv, and built from the kit's
 standard cells by the kit's OpenROAD flow. The channel simulates the netlist that the flow
 routes.
+
+## Behavioural model
+
+ravagc/model.py models the closed channel block by block, for records too long for transistors.
+Its parameters come from block testbenches at the corner being judged: each vga cell's gain and
+large-signal transfer against VC, the detector's charging, bleed and fast discharge and its error,
+the loop filter's current against the error and VC with its boost, floor hold and internal
+dynamics, the servo's corner and the output offset, and the input noise from .noise. The model
+steps the envelope of a 1 MHz input, or any sampled input waveform, so a 1 ms record takes under
+a second where ngspice takes over two hours. The model command bench compares its settled output
+with a transistor run at every corner (the model agreement row above). Its step responses are
+looser: at tt its settling times fall within -2.2 to +0.8 us of the transistors' on the
+acquisition record, and its envelope is up to 4 dB apart during the steps. The README's Model
+section gives its equations and fits.
 
 ## Layout
 

@@ -9,20 +9,19 @@ The input is the I path of an OFDM signal: subcarriers -26 to 26 on the 312.5 kH
 | ofdm_low | 10.000 | 2.518 | 11.98 |
 | ofdm_high | 159.998 | 40.290 | 11.98 |
 
-Each transistor run is an 80 us ngspice transient at tt with a 5 ns maximum step (decks benches/records/ofdm_low.sp and ofdm_high.sp, commit 9942c46), with the vga extracted from its layout and every other cell from its schematic. The model figures are from ravagc.model's run_waveform on the same samples, with the parameters that the model bench extracted at tt, starting from the transistor run's VC at t = 0 (maximum gain, where the operating point puts it). Output RMS (about the mean) and peak are differential and read over the last 10 whole symbols. The output counts as settled when the mean gain per symbol of the first and second half of that window agree within 0.5 dB. VC is the loop filter's output over the same window. The model agreement limit of 0.5 dB is the specification's, for a sine input, and is shown here for reference only.
+Each transistor run is an 80 us ngspice transient at tt with a 5 ns maximum step (decks benches/records/ofdm_low.sp and ofdm_high.sp, commit 3d27dc2 with uncommitted changes), with the vga extracted from its layout and every other cell from its schematic. The model figures are from ravagc.model's run_waveform on the same samples, with the parameters that the model bench extracted at tt, starting from the transistor run's VC at t = 0 (maximum gain, where the operating point puts it). Output RMS (about the mean) and peak are differential and read over the last 10 whole symbols. The output counts as settled when the mean gain per symbol of the first and second half of that window agree within 0.5 dB. VC is the loop filter's output over the same window. The model agreement limit of 0.5 dB is the specification's, for a sine input, and is shown here for reference only.
 
 | record | output RMS transistor (mV) | model (mV) | model less transistor (dB) | output peak transistor (mV) | model (mV) | model less transistor (dB) | VC mean transistor (V) | model (V) | VC range transistor (V) | model (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ofdm_low | 51.60 | 51.13 | -0.080 | 191.67 | 198.94 | +0.323 | 1.027 | 1.024 | 1.000 to 1.065 | 0.969 to 1.089 |
-| ofdm_high | 50.98 | 55.35 | **+0.713 MISSED** | 215.06 | 270.94 | **+2.007 MISSED** | 0.753 | 0.732 | 0.722 to 0.791 | 0.640 to 0.826 |
+| ofdm_low | 51.60 | 51.59 | -0.002 | 191.67 | 191.19 | -0.022 | 1.027 | 1.028 | 1.000 to 1.065 | 0.984 to 1.071 |
+| ofdm_high | 50.98 | 49.59 | -0.241 | 215.06 | 242.09 | **+1.028 MISSED** | 0.753 | 0.743 | 0.722 to 0.791 | 0.667 to 0.795 |
 
 ## Speed
 
-The model ran a 1 ms 52-tone record (200001 samples at 5 ns, the ofdm_low level) in 0.695 s of CPU time (0.695 s elapsed), with a load average of 2.92 on the machine's 8 cores when it started. ngspice's own analysis time for each simulated microsecond was 7.716 s in ofdm_low, 8.335 s in ofdm_high, so the slower of the two scales to 8335 s for 1 ms. The model is 11993 times faster (the aim is 1000 times).
+The model ran a 1 ms 52-tone record (200001 samples at 5 ns, the ofdm_low level) in 1.259 s of CPU time (1.706 s elapsed), with a load average of 9.66 on the machine's 8 cores when it started. ngspice's own analysis time for each simulated microsecond was 11.345 s in ofdm_low, 11.642 s in ofdm_high, so the slower of the two scales to 11642 s for 1 ms. The model is 9245 times faster (the aim is 1000 times).
 
-The load average as each transistor run ended was ofdm_low 3.86, ofdm_high 3.53; at most two simulations of these records ran at once.
+The load average as each transistor run ended was ofdm_low 10.10, ofdm_high 9.72; at most two simulations of these records ran at once.
 
 ## Misses and failures
 
-- ofdm_high: output RMS of the model +0.71 dB from the transistors, beyond 0.5 dB.
-- ofdm_high: output peak of the model +2.01 dB from the transistors, beyond 0.5 dB.
+- ofdm_high: output peak of the model +1.03 dB from the transistors, beyond 0.5 dB.
