@@ -12,7 +12,10 @@ vforce vforce_src 0 0
 
 xdut inp inn outp outn vref ibias test vforce atest vdd 0 channel
 
-.option method=gear reltol=1e-4
+* A 1 Tohm shunt on every node carries the test-mode operating points at ss_cold through the
+* near-singular steps of gmin stepping, where ngspice otherwise fell back to an unsettled
+* transient operating point. At tt the figures moved by under 1e-5 dB.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -273,6 +273,17 @@ met while its bench and flow were set up.
 - The route's DRC report is an empty file when the route is clean, which cannot be told from a
   report that was never filled in. The flow bench counts the report's entries and fails unless
   the last violation count in the detailed router's log agrees.
+- With the flow's netlist in the channel, the first whole run met every row, but at ss_cold 4 of
+  the 41 test-mode operating points of gain_range, 2 of test_exit's and 4 of agc_loop's sweep
+  failed gmin and source stepping (singular matrix at the vga's load resistor nodes) and fell back
+  to ngspice's transient operating point. The hand-placed inverters had converged there, so the
+  new cells only tipped a matrix that was already near singular. The fallback left the state
+  unsettled: test_exit's slope came out with the wrong sign (step_db -0.067 dB for +0.048), and
+  slope_ratio read 1.411 for 1.398. Under the planted shunt fault the same sweep did not converge
+  at all at ss_cold, so signoff counted the fault as not caught. gain_range and test_exit now put
+  a 1 Tohm shunt on every node (rshunt). Every operating point then converges by gmin stepping,
+  ss_cold reads 1.398 and +0.048 dB again, the faulted copy reads slope_ratio 2.02 at ss_cold, and
+  the tt figures moved by under 1e-5 dB.
 
 Model
 -----
