@@ -15,6 +15,12 @@ BEGIN = "<!-- characteristics begin -->"
 END = "<!-- characteristics end -->"
 
 CHANNEL = "transistors, vga extracted"
+ICARUS = "Icarus, RTL"
+ROUTED = "OpenROAD, routed logic"
+
+# Sources that run once, with no transistor corner
+SINGLE_RUN_SOURCES = (ICARUS, ROUTED)
+ONE_RUN = "one run"
 
 # parameter, conditions, rows, source
 PARAMETERS = [
@@ -51,13 +57,11 @@ PARAMETERS = [
      "model and transistors"),
     ("Gain-control slope of the model, largest over smallest", "model gain curve from the block testbenches",
      ["model_slope_ratio"], "model"),
-    ("Test logic, bench mismatches", "every TEST level", ["logic_bench"], "Icarus, RTL"),
-    ("Test logic, unknown outputs after power-up", "TEST open", ["logic_reset"], "Icarus, RTL"),
-    ("Test logic, worst slack", "slow corner, 5% derate, 100 ns virtual clock", ["flow_slack_slow"],
-     "OpenROAD, routed logic"),
-    ("Test logic, worst slack", "fast corner, 5% derate, 100 ns virtual clock", ["flow_slack_fast"],
-     "OpenROAD, routed logic"),
-    ("Test logic, routing violations", "", ["flow_violations"], "OpenROAD, routed logic"),
+    ("Test logic, bench mismatches", "every TEST level", ["logic_bench"], ICARUS),
+    ("Test logic, unknown outputs after power-up", "TEST open", ["logic_reset"], ICARUS),
+    ("Test logic, worst slack", "slow corner, 5% derate, 100 ns virtual clock", ["flow_slack_slow"], ROUTED),
+    ("Test logic, worst slack", "fast corner, 5% derate, 100 ns virtual clock", ["flow_slack_fast"], ROUTED),
+    ("Test logic, routing violations", "", ["flow_violations"], ROUTED),
 ]
 
 
@@ -103,8 +107,10 @@ def characteristics(rows, values, pending, run):
         numbers = [value for _, value, _ in runs]
         typical = [value for where, value, _ in runs if where == "tt"]
         typ = number(typical[0]) if typical else ""
-        lines.append(f"| {parameter} | {conditions} | {number(min(numbers))} | {typ} | {number(max(numbers))} | "
-                     f"{limit_text(low, high)} | {unit} | {runs_text([where for where, _, _ in runs])} | {source} |")
+        low_text, high_text = (number(min(numbers)), number(max(numbers))) if len(runs) > 1 else ("", "")
+        label = ONE_RUN if source in SINGLE_RUN_SOURCES else runs_text([where for where, _, _ in runs])
+        lines.append(f"| {parameter} | {conditions} | {low_text} | {typ} | {high_text} | "
+                     f"{limit_text(low, high)} | {unit} | {label} | {source} |")
     return "\n".join(lines)
 
 

@@ -42,7 +42,7 @@ def test_no_typical_without_a_nominal_tt_run(monkeypatch):
                                 "regulation_mismatch": [("tt sample 2", 0.1, "s")],
                                 "gain_range": [("tt", 38, "s")], "model_agreement": [("tt", 0.12, "s")]})
     assert cells["Settled output"][2].strip() == ""
-    assert cells["Model agreement"][3].strip() == "0.12"
+    assert [cell.strip() for cell in cells["Model agreement"][1:4]] == ["", "0.12", ""]
 
 
 def test_a_row_without_values_must_be_pending(monkeypatch):
@@ -80,3 +80,17 @@ def test_the_project_table_names_only_rows_that_exist():
     rows = {name for name, *_ in datasheet.read_rows("signoff/ravagc.toml")}
     for _, _, names, _ in datasheet.PARAMETERS:
         assert set(names) <= rows
+
+
+def test_a_single_run_is_typical_only(monkeypatch):
+    parameters = PARAMETERS[:2] + [("Logic", "", ["model_agreement"], datasheet.ICARUS)]
+    monkeypatch.setattr(datasheet, "PARAMETERS", parameters)
+    text = datasheet.characteristics(ROWS, {"function": [("tt", 0.01, "s")],
+                                            "regulation_mismatch": [("tt sample 1", 0.2, "s")],
+                                            "gain_range": [("tt", 38.7, "s")],
+                                            "model_agreement": [("tt", 0.0, "s")]}, set(), "run")
+    cells = {line.split("|")[1].strip(): line.split("|")[2:-1] for line in text.splitlines()[4:]}
+    assert [cell.strip() for cell in cells["Gain range"][1:4]] == ["", "38.7", ""]
+    assert cells["Gain range"][6].strip() == "1 corner"
+    assert [cell.strip() for cell in cells["Settled output"][1:4]] == ["0.01", "0.01", "0.2"]
+    assert cells["Logic"][6].strip() == datasheet.ONE_RUN
