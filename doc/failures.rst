@@ -479,3 +479,8 @@ Testbenches and measurements
   CPU-minutes, still over the aim of 150; the longest single ngspice run was gain_range at
   ff_cold, 287 s. The rest is the 90 mismatch runs at tt (function, settling and offset), which the
   specification's offset row and the project's regulation and settling mismatch rows need.
+  The model bench at five corners and its shunt fault, again at five corners, add about 35
+  CPU-minutes, and the flow about 75 s before signoff starts. The CI run of commit 9ec0fa4 took
+  2648 s (44.1 minutes, with four tt simulations of `make main` beside it for about six minutes)
+  and about 280 CPU-minutes; the longest single command was agc_loop at ss_cold, 426 s. The aims
+  of 30 minutes and 150 CPU-minutes are missed, and no row or fault was dropped to meet them.

@@ -5,7 +5,8 @@ CONFIG is the project's sign-off configuration (its include is read too), VALUES
 the spec values of one whole `signoff run CONFIG`, PENDING the pending list. Prints one
 Markdown line for each row: its limit, the worst figure and where, the range over the
 runs and the drawn cells that the configuration simulates from their extraction (signoff's
-own netlist column names a channel of drawn and undrawn cells "schematic"). The worst is the
+own netlist column names a channel of drawn and undrawn cells "schematic"), or "no transistors"
+for a bench that simulates none. The worst is the
 figure nearest its limit, or furthest past it. A row with no value must stand on the pending
 list.
 """
@@ -48,6 +49,15 @@ def read_extracted(config):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResultsError(f"{config}: {error}") from None
     return [cell["name"] for cell in data.get("cell", []) if "extracted" in cell]
+
+
+def read_unsimulated(config):
+    """Benches that run no transistor simulation (no_corners commands such as Icarus or the flow)."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{config}: {error}") from None
+    return {bench["name"] for bench in data.get("bench", []) if "no_corners" in bench}
 
 
 def read_values(path):
@@ -101,8 +111,7 @@ def limit_text(low, high):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def table(rows, values, pending, extracted=()):
-    drawn = ", ".join(extracted) if extracted else "none"
+def table(rows, values, pending, extracted=(), unsimulated=()):
     lines = [
         "| row | figure | limit | worst (where) | range over the runs | unit | extracted cells |",
         "|---|---|---|---|---|---|---|",
@@ -117,6 +126,9 @@ def table(rows, values, pending, extracted=()):
         where, worst, _ = min(runs, key=lambda run: margin(run[1], low, high))
         numbers = [run[1] for run in runs]
         spread = f"{min(numbers):.3g} to {max(numbers):.3g}" if len(runs) > 1 else ""
+        drawn = ", ".join(extracted) if extracted else "none"
+        if figure.split(".")[0] in unsimulated:
+            drawn = "no transistors"
         lines.append(f"| {name} | {figure} | {limit_text(low, high)} | {worst:.3g} ({where}) | {spread} | {unit} | {drawn} |")
     return "\n".join(lines)
 
@@ -126,7 +138,8 @@ def main(argv):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     try:
-        print(table(read_rows(argv[1]), read_values(argv[2]), read_pending(argv[3]), read_extracted(argv[1])))
+        print(table(read_rows(argv[1]), read_values(argv[2]), read_pending(argv[3]), read_extracted(argv[1]),
+                    read_unsimulated(argv[1])))
     except ResultsError as error:
         print(f"results failed: {error}", file=sys.stderr)
         return 1

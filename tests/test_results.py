@@ -16,6 +16,14 @@ name = "own"
 figure = "bench.own"
 max = 10
 unit = "us"
+[[bench]]
+name = "logic"
+command = "python3 -m logic"
+no_corners = "runs once"
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
 """
 LIMITS = """
 [[spec]]
@@ -36,7 +44,7 @@ max = 0.5
 """
 
 
-def write(tmp_path, values, pending="ravagc:spec:later   comes later\n"):
+def write(tmp_path, values, pending="ravagc:spec:later   comes later\nravagc:spec:logic_bench  later\n"):
     (tmp_path / "signoff").mkdir(parents=True)
     (tmp_path / "signoff" / "limits.toml").write_text(LIMITS)
     config = tmp_path / "signoff" / "project.toml"
@@ -52,7 +60,7 @@ def lines(tmp_path, values, **kwargs):
     config, csv, listing = write(tmp_path, values, **kwargs)
     rows = results.read_rows(config)
     text = results.table(rows, results.read_values(csv), results.read_pending(listing),
-                         results.read_extracted(config))
+                         results.read_extracted(config), results.read_unsimulated(config))
     return {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
 
 
@@ -93,3 +101,10 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
     with pytest.raises(results.ResultsError, match="not a values table"):
         results.read_values(bad)
     assert results.main(["results", str(tmp_path / "none.toml"), str(bad), str(bad)]) == 1
+
+
+def test_a_bench_without_transistors_names_no_extracted_cell(tmp_path):
+    table = lines(tmp_path, ["window,tt,0,dB,schematic", "floor,tt,30,dB,schematic", "own,tt,3,us,schematic",
+                             "logic_bench,tt,0,,configured"], pending="ravagc:spec:later   comes later\n")
+    assert table["logic_bench"].endswith("| no transistors |")
+    assert table["own"].endswith("| vga |")

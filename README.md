@@ -38,20 +38,21 @@ over the corners and mismatch seeds, the test mode and the main curves.
 ## Results
 
 Every figure below is from the whole `signoff run signoff/ravagc.toml` that `.ci/run` made on a
-clean clone of commit 12d0903 (29.6 minutes on 8 cores, 205 CPU-minutes in all). Every channel row
-simulates the vga from its extracted layout (`make layout`, the project's extraction of the drawn
-cell) and every other cell from its schematic, with estimated wire loads for the routing between
-the cells, because the top level is not drawn; the last column names the cells simulated from
-their extraction. gain_range, gain_max and bandwidth are therefore judged on the extracted vga,
+clean clone of commit 9ec0fa4 (44.1 minutes on 8 cores, with four tt simulations of `make main`
+beside it for about six minutes, and about 280 CPU-minutes in all by the run folders' times). Its
+verdict was SIGNOFF PASS, with nothing pending, and every planted fault was caught. Every channel
+row simulates the vga from its extracted layout (`make layout`, the project's extraction of the
+drawn cell) and every other cell from its schematic, with estimated wire loads for the routing
+between the cells, because the top level is not drawn; the last column names the cells simulated
+from their extraction. gain_range, gain_max and bandwidth are therefore judged on the extracted vga,
 as the specification asks. The drawn vga measures about 151 x 208 um (31370 um2 from the LVS
 extraction).
 
-The corners are tt (1.2 V, 27 C) and ss and ff at -40 and 105 C with the supply at 1.08 and
-1.32 V; rows with "sample" in their worst case are over the 30 fixed mismatch seeds at tt. The
-worst figure is the one nearest its limit, or furthest past it. Rows from atest_track on are the
-project's own. Rows marked "not built" stand on the pending list. The table is printed by
-`python3 -m ravagc.results signoff/ravagc.toml build/signoff/ravagc/spec/values.csv
-signoff/pending` after a whole run.
+The corners are tt (1.2 V, 27 C) and ss and ff at -40 and 105 C with the supply at 1.08 and 1.32 V;
+rows with "sample" in their worst case are over the 30 fixed mismatch seeds at tt. The worst figure
+is the one nearest its limit, or furthest past it. Rows from atest_track on are the project's own.
+The table is printed by `python3 -m ravagc.results signoff/ravagc.toml
+build/signoff/ravagc/spec/values.csv signoff/pending` after a whole run.
 
 | row | figure | limit | worst (where) | range over the runs | unit | extracted cells |
 |---|---|---|---|---|---|---|
@@ -69,7 +70,7 @@ signoff/pending` after a whole run.
 | servo_corner | flatness.corner_khz | at most 150 | 117 (ff_cold) | 45.4 to 117 | kHz | vga |
 | offset | offset.out_mv | at most 10 | 2.47 (tt sample 14) | 0.0138 to 2.47 | mV | vga |
 | supply | supply.idd_ma | at most 1.5 | 0.833 (tt) |  | mA | vga |
-| model_agreement | model.agreement_db | at most 0.5 | not built | | dB | |
+| model_agreement | model.agreement_db | at most 0.5 | 0.0623 (ff_hot) | 0.0233 to 0.0623 | dB | vga |
 | noise | noise.input_nv | at most 15 | 14.4 (ss_hot) | 7.78 to 14.4 | nV/rtHz | vga |
 | servo_pm | stability.servo_pm_deg | at least 60 | 66.9 (ff_hot) | 66.9 to 74.7 | deg | vga |
 | servo_cmfb_pm | stability.servo_cmfb_pm_deg | at least 60 | 117 (ff_hot) | 117 to 119 | deg | vga |
@@ -77,24 +78,26 @@ signoff/pending` after a whole run.
 | vga2_cmfb_pm | stability.vga2_cmfb_pm_deg | at least 60 | 69.7 (ff_cold) | 69.7 to 75.8 | deg | vga |
 | detector_pm | stability.detector_pm_deg | at least 60 | 64.5 (ff_cold) | 64.5 to 76 | deg | vga |
 | agc_pm | agc_loop.pm_deg | at least 45 | 64.5 (ff_cold) | 64.5 to 75.8 | deg | vga |
-| logic_bench | logic.failures | at most 0 | not built | |  | |
-| logic_reset | logic.unknown | at most 0 | not built | |  | |
-| flow_slack_slow | flow.slack_slow_ns | at least 0 | not built | | ns | |
-| flow_slack_fast | flow.slack_fast_ns | at least 0 | not built | | ns | |
-| flow_violations | flow.violations | at most 0 | not built | |  | |
+| logic_bench | logic.failures | at most 0 | 0 (tt) |  |  | no transistors |
+| logic_reset | logic.unknown | at most 0 | 0 (tt) |  |  | no transistors |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 | 40.4 (tt) |  | ns | no transistors |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 | 40.2 (tt) |  | ns | no transistors |
+| flow_violations | flow.violations | at most 0 | 0 (tt) |  |  | no transistors |
 | atest_track | atest.track_mv | at most 2 | 0.00159 (ss_cold) | 0.000119 to 0.00159 | mV | vga |
 | atest_peak | atest.peak_error_mv | at most 5 | 4.43 (ss_cold) | 3.62 to 4.43 | mV | vga |
-| test_exit_step | test_exit.step_db | -0.5 to 0.5 | 0.25 (ff_cold) | 0.0487 to 0.25 | dB | vga |
+| test_exit_step | test_exit.step_db | -0.5 to 0.5 | 0.248 (ff_cold) | 0.0481 to 0.248 | dB | vga |
 | slope_ratio | gain_range.slope_ratio | at most 2 | 1.61 (ss_hot) | 1.32 to 1.61 |  | vga |
 | regulation_mismatch | function.out_db | -1 to 1 | -0.369 (tt sample 11) | -0.369 to 0.3 | dB | vga |
 | settling_mismatch | settling.down_us | at most 10 | 9.26 (tt sample 19) | 2.71 to 9.26 | us | vga |
 | settling_up_mismatch | settling.up_us | at most 10 | 3.7 (tt sample 19) | 2.56 to 3.7 | us | vga |
 | servo_recovery | dc_step.residual_mv | at most 2 | 1.18 (ss_hot) | 0.384 to 1.18 | mV | vga |
+| model_slope_ratio | model.slope_ratio | at most 2 | 1.61 (ss_hot) | 1.32 to 1.61 |  | vga |
 
 The three rows that the specification judges on the drawn vga, on the schematic vga and on the
 extracted one. The schematic figures are from `signoff sim signoff/ravagc.toml gain_range
-bandwidth --schematic` on the circuits of the same commit, the extracted ones from the CI run
-above. The extracted channel has 0.2 to 0.4 dB more gain, whose cause has not been traced, and
+bandwidth --schematic` on the circuits of commit 12d0903, whose analog cells this commit keeps,
+and the extracted ones from the CI run above, which reads the same extracted figures as that
+commit's CI run. The extracted channel has 0.2 to 0.4 dB more gain, whose cause has not been traced, and
 7 to 10% less bandwidth from the capacitance that the layout adds (the resistor bodies' share
 alone took it from 16.97 to 16.62 MHz at tt).
 

@@ -11,12 +11,15 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
 ## Features
 
 - 200 mVpp differential output held within 1 dB for a 24 dB input span, untrimmed
-- 37 to 39 dB of gain range and 27 to 31 dB of maximum gain
+- at least 36.6 dB of gain range and 27.3 dB of maximum gain over the corners
 - 13.5 MHz or more of bandwidth at maximum gain into 2 pF
 - settling within 1.5 dB of the target in under 10 us after a 20 dB step
 - output offset under 2.5 mV over the mismatch seeds, with a servo corner under 120 kHz
-- test mode with a forced gain and an analog readout of the detector
+- test mode with a forced gain and an analog readout of the detector, decoded by routed standard
+  cells
 - vga cell drawn in Magic from the kit's device generators, DRC clean and matched in LVS
+- behavioural Python model with parameters from block simulations, within 0.07 dB of the
+  transistors on the settled output
 
 ## Block diagram
 
@@ -61,16 +64,54 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
 
 Every figure below was simulated at these conditions: tt (1.2 V, 27 C) and the slow and fast
 process corners at -40 and 105 C, with the supply at 1.08 V for slow and 1.32 V for fast and the
-resistors and capacitors at their worst-case (slow) or best-case (fast) extremes. Seeded mismatch runs use 30 fixed seeds at tt.
+resistors and capacitors at their worst-case (slow) or best-case (fast) extremes. Seeded
+mismatch runs use 30 fixed seeds at tt.
 
 ## Electrical characteristics
 
 The vga cells are simulated from their extracted layout, with every other cell as a schematic and
 estimated wire loads between the cells, because the top level is not drawn. Typical values are
 at tt. Minimum and maximum are over the five corners and, where the runs column names seeds, over
-the mismatch seeds. Settled amplitudes are in dB relative to 200 mVpp.
+the mismatch seeds. A row of one run gives its typical value only. Settled amplitudes are in dB
+relative to 200 mVpp.
 
 <!-- characteristics begin -->
+Printed by `python3 -m ravagc.datasheet` from the CI run of commit 9ec0fa4 (.ci/run on a clean clone, SIGNOFF PASS).
+
+| parameter | conditions | min | typ | max | limit | unit | runs | source |
+|---|---|---|---|---|---|---|---|---|
+| Settled output, re 200 mVpp | 80 mVpp in at 1 MHz | -0.369 | 0.0017 | 0.3 | -1 to 1 | dB | 5 corners, 30 seeds at tt | transistors, vga extracted |
+| Settled output, re 200 mVpp | 20 mVpp in | -0.118 | -0.0126 | -0.00447 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Settled output, re 200 mVpp | 320 mVpp in | -0.00293 | 0.0442 | 0.127 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Settled output after power-up, re 200 mVpp | 40 us after a 10 us supply ramp, 80 mVpp in | -0.0373 | 0.0097 | 0.0762 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Gain range | VFORCE 0 to VDD in test mode, 1 MHz | 36.6 | 38.7 | 39.2 | at least 26 | dB | 5 corners | transistors, vga extracted |
+| Maximum gain | VFORCE = VDD, 1 MHz | 27.3 | 30.8 | 31.4 | at least 20 | dB | 5 corners | transistors, vga extracted |
+| Gain-control slope, largest over smallest | over the regulated span | 1.32 | 1.39 | 1.61 | at most 2 |  | 5 corners | transistors, vga extracted |
+| Bandwidth, -3 dB | maximum gain, 2 pF on each output | 13.5 | 16.6 | 21.5 | at least 12 | MHz | 5 corners | transistors, vga extracted |
+| Passband droop | gain at 2 MHz less gain at 312.5 kHz, maximum gain | -0.00971 | 0.238 | 0.516 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Servo high-pass corner | maximum gain | 45.4 | 84.9 | 117 | at most 150 | kHz | 5 corners | transistors, vga extracted |
+| Settling time, 20 dB step up | to within 1.5 dB of 200 mVpp | 2.42 | 3.06 | 3.7 | at most 10 | us | 5 corners, 30 seeds at tt | transistors, vga extracted |
+| Settling time, 20 dB step down | to within 1.5 dB of 200 mVpp | 1.81 | 4.52 | 9.26 | at most 10 | us | 5 corners, 30 seeds at tt | transistors, vga extracted |
+| Output offset | maximum gain, servo on, no signal, untrimmed | 0.0138 |  | 2.47 | at most 10 | mV | 30 seeds at tt | transistors, vga extracted |
+| Offset change after a DC step | 5 mV differential at the input, 18 to 20 us after | 0.384 | 0.519 | 1.18 | at most 2 | mV | 5 corners | transistors, vga extracted |
+| Supply current | 80 mVpp in, test mode off, IBIAS not included |  | 0.833 |  | at most 1.5 | mA | 1 corner | transistors, vga extracted |
+| Input noise density | 1 MHz, maximum gain | 7.78 | 10.1 | 14.4 | at most 15 | nV/rtHz | 5 corners | .noise, vga extracted |
+| AGC loop phase margin | at the steepest point of the gain curve | 64.5 | 72.4 | 75.8 | at least 45 | deg | 5 corners | transistors, vga extracted |
+| Servo phase margin | differential loop | 66.9 | 70.1 | 74.7 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| Servo CMFB phase margin |  | 117 | 118 | 119 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| VGA 1 CMFB phase margin | loaded by VGA 2 | 73.1 | 76.3 | 77.9 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| VGA 2 CMFB phase margin | loaded by 2 pF, detector and servo | 69.7 | 73.7 | 75.8 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| Detector follower phase margin |  | 64.5 | 70.6 | 76 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| ATEST less VENV | test mode, settled | 0.000119 | 0.000746 | 0.00159 | at most 2 | mV | 5 corners | transistors, vga extracted |
+| ATEST below the output peak | test mode, two output amplitudes | 3.62 | 4.4 | 4.43 | at most 5 | mV | 5 corners | transistors, vga extracted |
+| Gain step at test-mode exit | VFORCE at 0.55 VDD | 0.0481 | 0.104 | 0.248 | -0.5 to 0.5 | dB | 5 corners | transistors, vga extracted |
+| Model against transistors, settled output | 20 to 320 mVpp in | 0.0233 | 0.0236 | 0.0623 | at most 0.5 | dB | 5 corners | model and transistors |
+| Gain-control slope of the model, largest over smallest | model gain curve from the block testbenches | 1.32 | 1.39 | 1.61 | at most 2 |  | 5 corners | model |
+| Test logic, bench mismatches | every TEST level |  | 0 |  | at most 0 |  | one run | Icarus, RTL |
+| Test logic, unknown outputs after power-up | TEST open |  | 0 |  | at most 0 |  | one run | Icarus, RTL |
+| Test logic, worst slack | slow corner, 5% derate, 100 ns virtual clock |  | 40.4 |  | at least 0 | ns | one run | OpenROAD, routed logic |
+| Test logic, worst slack | fast corner, 5% derate, 100 ns virtual clock |  | 40.2 |  | at least 0 | ns | one run | OpenROAD, routed logic |
+| Test logic, routing violations |  |  | 0 |  | at most 0 |  | one run | OpenROAD, routed logic |
 <!-- characteristics end -->
 
 ## Typical performance curves
