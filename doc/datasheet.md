@@ -192,7 +192,7 @@ minimum gain, and the loop ramps VC up until the output reaches its target. The 
 TEST high opens the AGC loop: the loop filter's tail and output mirrors are switched off, S2
 connects VFORCE to VC, and S3 connects VENV to ATEST. VC then follows VFORCE, so a tester can
 sweep the gain, and ATEST reads the detector's output about 4 mV below the output peak. When TEST
-falls, the loop restarts from the forced VC without a gain step.
+falls, the loop restarts from the forced VC, with a gain step of 0.25 dB at most.
 
 | TEST | S2 (VFORCE to VC) | S3 (VENV to ATEST) | loop filter |
 |---|---|---|---|
@@ -210,8 +210,9 @@ Its parameters come from block testbenches at the corner being judged: each vga 
 large-signal transfer against VC, the detector's charging, bleed and fast discharge and its error,
 the loop filter's current against the error and VC with its boost, floor hold and internal
 dynamics, the servo's corner and the output offset, and the input noise from .noise. The model
-steps the envelope of a 1 MHz input, or any sampled input waveform, so a 1 ms record takes under
-a second where ngspice takes over two hours. The model command bench compares its settled output
+steps the envelope of a 1 MHz input, or any sampled input waveform. A 1 ms record of the 52-tone
+input took 1.3 s of CPU time on a loaded machine, where ngspice would take over two hours (about
+9000 times longer, doc/records/ofdm.md). The model command bench compares its settled output
 with a transistor run at every corner (the model agreement row above). Its step responses are
 looser: at tt its settling times fall within -2.2 to +0.8 us of the transistors' on the
 acquisition record, and its envelope is up to 4 dB apart during the steps. The README's Model
@@ -234,6 +235,9 @@ segments, and every group sits in its own tap ring.
 - At the ss_cold corner, 3 of the 30 mismatch seeds settle a 20 dB step down in 10.3 to 14.0 us,
   through a slow cycle between the loop filter's up and down boosts. The mismatch rows are judged
   at tt, where the worst seed settles in 9.3 us.
+- The behavioural model's step responses are looser than its settled levels (see Behavioural
+  model), and on the 52-tone record at the top of the span its output peak reads 1.0 dB above the
+  transistors' (a single-sample figure), while its RMS is within 0.25 dB.
 - The loop filter's DC gain falls to 15 to 29 dB at VC = 1.0 V with VDD at 1.08 V, where its
   output mirror leaves saturation, against 46 to 56 dB from 0.5 to 0.9 V. The regulation rows
   are met at those conditions (doc/records/crossed_corners.md).
