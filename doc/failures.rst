@@ -425,6 +425,15 @@ records' own slips.
   kHz, near the AGC loop's crossover, and after the start at the top of the span its VC falls to 0
   V where the transistors' stops at 0.620 V. This fits the small-signal peaking of the model's
   loop filter near 160 kHz (Model, the first open item), and has not been traced further.
+- With the loop filter fitted to its AC run as well (commit 36076bd), both records were rerun on
+  the simulations of commit 3d27dc2. Acquisition: the model's settling times are within -2.17 to
+  +0.80 us of the transistors' (within 30% or 0.7 us on 4 of the 8 steps), the settled amplitudes
+  within 0.07 dB, and the envelope up to 4.04 dB apart during the steps. 52-tone input: at the
+  bottom of the span the model's RMS and peak are within 0.03 dB; at the top its RMS is 0.24 dB
+  low and its peak 1.03 dB high (242.1 against 215.1 mV, one sample), with VC swinging from 0.667
+  V where the transistors' stays above 0.722 V. That peak stays a recorded miss of the record,
+  against the 0.5 dB that the specification sets for a sine input. Its cause has not been traced
+  beyond the wider VC swing, which the model's remaining step errors point to.
 - ngspice takes a `>` in a `shell` command as the redirection of its own output, so
   `shell cat /proc/loadavg > loadavg.txt` wrote an empty file and the load into the log. The
   decks copy the file with `shell cp` instead.

@@ -19,6 +19,14 @@ INSTANCE = re.compile(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*)\)\s*;\s*$", re.S)
 PIN = re.compile(r"\.(\w+)\s*\(\s*(\\\S+\s|[\w\[\]]+)?\s*\)")
 DECLARATION = re.compile(r"^\s*(input|output|inout|wire)\b")
 
+# Why each cell is there and at its drive, by the flow's instance names. Every control drives a few
+# gates of 1 um or less (S2, S3 and the loop filter's enables), so the smallest drive serves.
+REASONS = (
+    ("input", "input buffer the flow puts on TEST, one pin load"),
+    ("output", "port buffer the flow puts on each control, load a few gates of 1 um or less"),
+    ("", "decode from synthesis, drive as the flow's repair left it"),
+)
+
 
 def kit_cells(text):
     """Pin order and device count of every subcircuit in the kit's cell SPICE."""
@@ -105,7 +113,8 @@ def spice(verilog, kit):
                 nodes.append(f"open_{floating}")
             else:
                 nodes.append(net_name(pins[pin]))
-        lines.append(f"x{net_name(name)} {' '.join(nodes)} {cell}")
+        reason = next(text for prefix, text in REASONS if name.startswith(prefix))
+        lines.append(f"x{net_name(name)} {' '.join(nodes)} {cell}    ; {reason}")
     if not lines:
         raise MeasureError("the netlist holds no cell with devices")
 
