@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: main test pytest signoff pending layout layout-plot flow netlist blocks mismatch-regulation \
+.PHONY: main test pytest signoff pending layout layout-plot flow netlist blocks \
   crossed-corners mismatch-records acquisition-record ofdm-record datasheet datasheet-curves clean
 
 main: $(VENV)/ready layout
@@ -81,13 +81,6 @@ blocks: $(VENV)/ready
 	  signoff sim benches/blocks/blocks.toml $$bench --corner tt || exit 1; \
 	done
 
-# Closed-loop settled amplitude at 80 mVpp over the 30 fixed mismatch seeds at tt.
-# Failures are recorded too; the file is committed with this target as its generator.
-mismatch-regulation: $(VENV)/ready layout
-	$(SIM) function --corner tt --samples 30 | tee build/mismatch_regulation.log
-	$(PYTHON) -m ravagc.record build/signoff/ravagc.sim.function/spec/values.csv \
-	  doc/records/mismatch_regulation.txt
-
 # Crossed corners: each block's short testbench set at tt and at every crossing of
 # benches/blocks/crossed.toml, then settling and agc_loop at the two crossings nearest a block need.
 # One signoff sim per run, because signoff drops a row from values.csv when any of its runs fails.
@@ -104,21 +97,21 @@ crossed-corners: $(VENV)/ready layout
 	$(RUN_CROSSED) < $(CROSSED_OUT)/channel.txt
 	$(PYTHON) -m ravagc.crossed record $(CROSSED) $(CROSSED_OUT) doc/records/crossed_corners.md
 
-# Function and settling over the fixed mismatch seeds at ss_cold and ff_hot, failed seeds too.
-# SAMPLES=2 with another MISMATCH_RECORD checks the target quickly.
+# settling_seeds over the fixed mismatch seeds at the hot corners, failed seeds too; CI judges it
+# at tt and ss_cold. SAMPLES=2 with another MISMATCH_RECORD checks the target quickly.
 SAMPLES ?= 30
-MISMATCH_CORNERS := ss_cold ff_hot
+MISMATCH_CORNERS := ss_hot ff_hot
 MISMATCH_OUT := build/signoff/mismatch
 MISMATCH_RECORD ?= doc/records/mismatch_corners.md
 
 mismatch-records: $(VENV)/ready layout
 	rm -rf $(MISMATCH_OUT)
-	@for corner in $(MISMATCH_CORNERS); do for bench in function settling; do \
+	@for corner in $(MISMATCH_CORNERS); do \
 	  mkdir -p $(MISMATCH_OUT)/$$corner; \
-	  $(SIM) $$bench --corner $$corner --samples $(SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)/$$corner/$$bench \
-	    > $(MISMATCH_OUT)/$$corner/$$bench.log 2>&1; \
-	  echo "$$bench at $$corner: exit status $$?"; \
-	done; done
+	  $(SIM) settling_seeds --corner $$corner --samples $(SAMPLES) -j $(JOBS) \
+	    --out $(MISMATCH_OUT)/$$corner/settling_seeds > $(MISMATCH_OUT)/$$corner/settling_seeds.log 2>&1; \
+	  echo "settling_seeds at $$corner: exit status $$?"; \
+	done
 	$(PYTHON) -m ravagc.mismatch $(MISMATCH_OUT) $(SAMPLES) $(MISMATCH_RECORD) $(MISMATCH_CORNERS)
 
 # Acquisition sweep and 52-tone input at tt, transistors against the model, misses recorded too.

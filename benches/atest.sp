@@ -1,4 +1,4 @@
-ravagc atest: detector output on ATEST in test mode at two output amplitudes
+ravagc atest: joined hold nodes on ATEST in test mode at two output amplitudes
 .include benches/fixture.spice
 
 * 3 mVpp, then 6 mVpp from 20 us, at maximum forced gain
@@ -19,12 +19,13 @@ xdut inp inn outp outn vref ibias test vforce atest vdd 0 channel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(atest) v(xdut.env)
+save v(outp) v(outn) v(atest) v(xdut.envp) v(xdut.envn)
 tran 10n 40u 0 10n
 let outp = v(outp)
 let outn = v(outn)
 let atest = v(atest)
-let venv = v(xdut.env)
-wrdata out.txt outp outn atest venv
+let venvp = v(xdut.envp)
+let venvn = v(xdut.envn)
+wrdata out.txt outp outn atest venvp venvn
 .endc
 .end

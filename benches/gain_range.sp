@@ -16,11 +16,12 @@ xdut inp inn outp outn vref ibias test vforce atest vdd 0 channel
 * near-singular steps of gmin stepping, where ngspice otherwise fell back to an unsettled
 * transient operating point. At tt the figures moved by under 1e-5 dB.
 .option method=gear reltol=1e-4 rshunt=1e12
+* Up to 0.3 VDD the gain lies below the span at every corner, so only VFORCE = 0 is taken there.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach share 0 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.425 0.45 0.475 0.5 0.525 0.55 0.575 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9 0.925 0.95 0.975 1
+foreach share 0 0.3 0.325 0.35 0.375 0.4 0.425 0.45 0.475 0.5 0.525 0.55 0.575 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9 0.925 0.95 0.975 1
   let level = $share * vsup
   alter vforce dc = $&level
   ac lin 1 1meg 1meg

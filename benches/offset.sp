@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 20n 20u 0 20n
+tran 50n 10u 0 50n
 let vout = v(outp) - v(outn)
 wrdata out.txt vout
 .endc

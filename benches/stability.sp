@@ -8,7 +8,7 @@ vtest test_src 0 0
 vforce vforce_src 0 0
 
 xdut inp inn outp outn vref ibias test vforce atest vdd 0
-+ cmo1 pg1 cmo2 pg2 chg venv sap san snp snn scmo scmg channel_open
++ cmo1 pg1 cmo2 pg2 chgp venvp chgn venvn sap san snp snn scmo scmg channel_open
 
 * probes: voltage from the driving side x to the driven side y, current into y
 vp_vga1 cmo1 pg1 dc 0 ac 0
@@ -21,12 +21,15 @@ vp_sn san snn dc 0 ac 0
 ip_sn 0 snn dc 0 ac 0
 vp_scm scmo scmg dc 0 ac 0
 ip_scm 0 scmg dc 0 ac 0
-vp_det chg venv dc 0 ac 0
-ip_det 0 venv dc 0 ac 0
+vp_detp chgp venvp dc 0 ac 0
+ip_detp 0 venvp dc 0 ac 0
+vp_detn chgn venvn dc 0 ac 0
+ip_detn 0 venvn dc 0 ac 0
 
-* DC load on the hold node: the detector charging current, from the bleed up to the
-* 4 uA peak that the block testbench sees after a step up, stepped in the control block
-iload venv 0 dc 0
+* DC load on each hold node: the charging current, from the bleed up to the 4 uA peak that
+* the block testbench sees after a step up, stepped in the control block
+iloadp venvp 0 dc 0
+iloadn venvn 0 dc 0
 
 .option method=gear reltol=1e-4
 .control
@@ -90,20 +93,23 @@ let ip = i(vp_scm)
 wrdata servo_cm_i.txt ip
 alter ip_scm acmag = 0
 
-* detector follower, from its bleed current up to the charging current after a step up
-foreach load 0 0.3u 1u 2u 4u
-  alter iload dc = $load
-  alter vp_det acmag = 1
-  ac dec 20 1 1g
-  let vx = v(chg)
-  let vy = v(venv)
-  wrdata det_{$load}_v.txt vx vy
-  alter vp_det acmag = 0
-  alter ip_det acmag = 1
-  ac dec 20 1 1g
-  let ip = i(vp_det)
-  wrdata det_{$load}_i.txt ip
-  alter ip_det acmag = 0
+* both detector followers, from the bleed current up to the charging current after a step up
+foreach side p n
+  foreach load 0 0.3u 1u 2u 4u
+    alter iload{$side} dc = $load
+    alter vp_det{$side} acmag = 1
+    ac dec 20 1 1g
+    let vx = v(chg{$side})
+    let vy = v(venv{$side})
+    wrdata det_{$side}_{$load}_v.txt vx vy
+    alter vp_det{$side} acmag = 0
+    alter ip_det{$side} acmag = 1
+    ac dec 20 1 1g
+    let ip = i(vp_det{$side})
+    wrdata det_{$side}_{$load}_i.txt ip
+    alter ip_det{$side} acmag = 0
+  end
+  alter iload{$side} dc = 0
 end
 .endc
 .end

@@ -19,7 +19,7 @@ xmp5 IB_LF pd VDD VDD sg13_lv_pmos w=3.2u l=2u          ; 2 uA, one fifth of the
 * Unit rppd segments keep the ratio, which sets the regulation setpoint VREF - VCM. The
 * shortened top unit takes the detector's error (about 4.5 mV) off the setpoint, so that tt
 * regulates at 200 mVpp. Each um of its length moves the regulated output by 0.09 dB.
-xrt VREF VCM VSS rppd w=1u l=87.8u      ; top, 0.915 of a unit
+xrt VREF VCM VSS rppd w=1u l=80.3u      ; top, 0.84 of a unit
 xrb1 VCM vb1 VSS rppd w=1u l=96u        ; bottom, 15 units
 xrb2 vb1 vb2 VSS rppd w=1u l=96u
 xrb3 vb2 vb3 VSS rppd w=1u l=96u

@@ -2,7 +2,7 @@
 
 * Core with every stability loop left open at its loop-break pair
 .subckt channel_open INP INN OUTP OUTN VREF IBIAS TEST VFORCE ATEST VDD VSS
-+ CMO1 PG1 CMO2 PG2 CHG VENV SAP SAN SNP SNN SCMO SCMG
++ CMO1 PG1 CMO2 PG2 CHGP VENVP CHGN VENVN SAP SAN SNP SNN SCMO SCMG
 
 * bias and VCM
 xbias IBIAS VREF VCM ib_vga1 ib_vga2 ib_det ib_lf ib_servo VDD VSS bias
@@ -16,12 +16,12 @@ xvga2 m1p m1n OUTP OUTN VC VCM ib_vga2 CMO2 PG2 VDD VSS vga
 xservo aip ain SAP SAN VCM SCMO SCMG ib_servo VDD VSS servo_amp
 
 * AGC loop
-xdet OUTP OUTN VREF VENV CHG ib_det VDD VSS peak_detector
-xlf VENV VREF VC en enb ib_lf VDD VSS loop_filter
+xdet OUTP OUTN VREF VENVP VENVN CHGP CHGN ib_det VDD VSS peak_detector
+xlf VENVP VENVN VREF VC en enb ib_lf VDD VSS loop_filter
 
 * test mode
 xctrl TEST s2 s2b s3 s3b en enb VDD VSS test_ctrl
-xmux TEST VFORCE VC VENV ATEST s2 s2b s3 s3b VDD VSS test_mux
+xmux TEST VFORCE VC VENVP VENVN ATEST s2 s2b s3 s3b VDD VSS test_mux
 
 * estimated wire loads
 xwgp gp VSS cparasitic c=20f
@@ -31,7 +31,8 @@ xwm1n m1n VSS cparasitic c=40f
 xwop OUTP VSS cparasitic c=300f     ; output routing to detector, servo and pins
 xwon OUTN VSS cparasitic c=300f
 xwvc VC VSS cparasitic c=100f       ; runs to both vga cells and the mux
-xwenv VENV VSS cparasitic c=20f
+xwenvp VENVP VSS cparasitic c=20f
+xwenvn VENVN VSS cparasitic c=20f
 xwaip aip VSS cparasitic c=20f
 xwain ain VSS cparasitic c=20f
 xwsp SNP VSS cparasitic c=30f
@@ -43,5 +44,5 @@ xwat ATEST VSS cparasitic c=50f
 * Closed channel: each loop-break pair joined
 .subckt channel INP INN OUTP OUTN VREF IBIAS TEST VFORCE ATEST VDD VSS
 xcore INP INN OUTP OUTN VREF IBIAS TEST VFORCE ATEST VDD VSS
-+ cm1 cm1 cm2 cm2 env env sp sn sp sn scm scm channel_open
++ cm1 cm1 cm2 cm2 envp envp envn envn sp sn sp sn scm scm channel_open
 .ends channel

@@ -1,136 +1,150 @@
-* Loop filter: symmetrical current-mirror OTA on C_loop
+* Loop filter: two NMOS pairs on shared loads with squarer-boosted tails, current-mirror output on C_loop
 
-.subckt loop_filter VENV VREF VC EN ENB IB VDD VSS
+.subckt loop_filter VENVP VENVN VREF VC EN ENB IB VDD VSS
 
-* bias, 0.25 uA per unit
-xib IB IB VSS VSS sg13_lv_nmos w=2u l=4u m=8            ; takes the 2 uA bias
-xbias_on IB EN bias VSS sg13_lv_nmos w=0.3u l=0.13u     ; carries no current
-xtail tail bias VSS VSS sg13_lv_nmos w=8.6u l=4u ng=4   ; 1.3 uA, Gm scales with this width
+* PTAT reference
+* The Widlar cell gives about n kT/q ln(128)/R, and the trim takes a fixed share of IB off it, so the
+* tail current rises a little faster than T and the weak-inversion Gm stays within 7% from -40 to
+* 105 C. R sets Gm0 at ff_cold.
+xref_in IB IB VSS VSS sg13_lv_nmos w=10u l=1u ng=10      ; 2 uA, 1 um fingers like the trim
+xref_out ptat IB widlar VSS sg13_lv_nmos w=10u l=1u ng=10 m=32      ; 32 times xref_in
+* The tap at a fifth of the resistor biases the floor device's gate.
+xref_res_top widlar floor_bias VSS rppd w=0.5u l=393u      ; 256 kohm in all
+xref_res_bottom floor_bias VSS VSS rppd w=0.5u l=98u
+xptat ptat ptat VDD VDD sg13_lv_pmos w=8u l=8u ng=8      ; 64 um2, tail match
+xptat_tail tail_bias ptat VDD VDD sg13_lv_pmos w=8u l=8u ng=8
 
-* input pair
-xin_env_top env_side VENV env_low VSS sg13_lv_nmos w=20u l=6u ng=2    ; 240 um2 in two lengths for 0.25 mV sigma, weak inversion
-xin_env_bottom env_low VENV tail VSS sg13_lv_nmos w=20u l=6u ng=2     ; two lengths, the kit stops at 10 um
-xin_ref_top ref_side VREF ref_low VSS sg13_lv_nmos w=20u l=6u ng=2    ; matches xin_env
-xin_ref_bottom ref_low VREF tail VSS sg13_lv_nmos w=20u l=6u ng=2     ; own instance for its own mismatch draw
+* tail bias
+xtail_diode tail_bias tail_bias VSS VSS sg13_lv_nmos w=8u l=10u ng=4      ; one tail
+xtail_trim_top tail_bias IB tail_trim VSS sg13_lv_nmos w=1u l=1u m=3      ; 0.13 uA of IB
+xtail_trim_bottom tail_trim IB VSS VSS sg13_lv_nmos w=1u l=1u
 
-* PMOS mirrors
-* Each diode takes its gate through about 2/gm and the copies hang on the drain node, so the
-* zero cancels the pole of the large gates that matching needs.
-xenv_diode env_side env_gate VDD VDD sg13_lv_pmos w=64u l=5u ng=16     ; 320 um2, weak inversion for headroom near VDD
-renv_zero env_side env_gate VSS rppd w=0.5u l=250u                     ; about 2/gm
-xenv_copy env_copy_drain env_side VDD VDD sg13_lv_pmos w=64u l=5u ng=16        ; 1:1 copy to the NMOS mirror
-xenv_copy_series env_copy_low VSS env_copy_drain VDD sg13_lv_pmos w=0.5u l=0.13u      ; half of xref_out_on, keeps the output conductance positive below VC = 0.6 V
-xenv_copy_cas sink_in follow env_copy_low VDD sg13_lv_pmos w=20u l=1u ng=5    ; holds the copy's drain near VC
-xref_diode ref_side ref_gate VDD VDD sg13_lv_pmos w=64u l=5u ng=16     ; same as xenv_diode
-rref_zero ref_side ref_gate VSS rppd w=0.5u l=250u      ; matches renv_zero
-xref_out ref_out_drain ref_side VDD VDD sg13_lv_pmos w=64u l=5u ng=16  ; same as xenv_copy
+* pairs
+* Each device is 120 um2 as two 60 um2 halves, weak inversion for the offset of the mirrors.
+xpair_p_env_top load_a VENVP pair_p_env VSS sg13_lv_nmos w=8u l=7.5u
+xpair_p_env_bottom pair_p_env VENVP tail_p VSS sg13_lv_nmos w=8u l=7.5u
+xpair_p_ref_top load_b VREF pair_p_ref VSS sg13_lv_nmos w=8u l=7.5u
+xpair_p_ref_bottom pair_p_ref VREF tail_p VSS sg13_lv_nmos w=8u l=7.5u
+xpair_n_env_top load_a VENVN pair_n_env VSS sg13_lv_nmos w=8u l=7.5u
+xpair_n_env_bottom pair_n_env VENVN tail_n VSS sg13_lv_nmos w=8u l=7.5u
+xpair_n_ref_top load_b VREF pair_n_ref VSS sg13_lv_nmos w=8u l=7.5u
+xpair_n_ref_bottom pair_n_ref VREF tail_n VSS sg13_lv_nmos w=8u l=7.5u
 
-* NMOS mirror
-* The input is a plain diode; the output cascode takes its gate from a replica stack, so both
-* bottoms sit at the same Vds over the whole VC range.
-xsink_in_top sink_in sink_gate sink_in_1 VSS sg13_lv_nmos w=8u l=10u     ; 240 um2 in three lengths, gm/Id 14 to keep its share of the offset low
-xsink_in_mid sink_in_1 sink_gate sink_in_2 VSS sg13_lv_nmos w=8u l=10u     ; stack, the kit stops at 10 um
-xsink_in_bottom sink_in_2 sink_gate VSS VSS sg13_lv_nmos w=8u l=10u    ; same as xsink_in_top
-xsink_zero sink_in cas sink_gate VSS sg13_lv_nmos w=8u l=4u    ; zero resistor at the Vgs of xcas_top, so it tracks 1/gm
-xsink_out_cas sink_out_top cas sink_out_low VSS sg13_lv_nmos w=16u l=4u ng=2   ; long for the output resistance
-xsink_out_top sink_out_low sink_in sink_out_1 VSS sg13_lv_nmos w=8u l=10u ; matches xsink_in
-xsink_out_mid sink_out_1 sink_in sink_out_2 VSS sg13_lv_nmos w=8u l=10u   ; own instances for their own draws
-xsink_out_bottom sink_out_2 sink_in VSS VSS sg13_lv_nmos w=8u l=10u     ; same as xsink_out_top
+* tails
+* They stay on in test mode, so every mirror node sits at its operating point when the
+* outputs come back.
+xtail_p tail_p tail_bias VSS VSS sg13_lv_nmos w=8u l=10u ng=4      ; 80 um2, 0.4 uA at tt
+xtail_n tail_n tail_bias VSS VSS sg13_lv_nmos w=8u l=10u ng=4
 
-* outputs
-* Both output currents keep flowing in test mode and are parked at a rail, so no mirror node
-* has to recharge when the loop restarts and VC takes no kick.
-xref_out_on VC ENB ref_out_drain VDD sg13_lv_pmos w=1u l=0.13u ; acts as a cascode below VC = 0.6 V
-xref_out_park VSS EN ref_out_drain VDD sg13_lv_pmos w=1u l=0.13u       ; keeps xref_out saturated in test mode
-xsink_out_on VC EN sink_out_top VSS sg13_lv_nmos w=1u l=0.13u  ; a second cascode near VDD
-xsink_out_park VDD ENB sink_out_top VSS sg13_lv_nmos w=0.3u l=0.13u    ; parks the sink in test mode, small for leakage
+* loads
+* Weak inversion, so the pairs keep 0.17 V of Vds at ss_cold. Plain diodes: a zero resistor
+* between drain and gate made the copies overshoot several times on a large step.
+xload_a load_a load_a VDD VDD sg13_lv_pmos w=19.2u l=4u ng=64      ; 77 um2 in 64 units, pole near 2 MHz
+xload_b load_b load_b VDD VDD sg13_lv_pmos w=19.2u l=4u ng=64
 
-* cascode bias
-xcas_sink cas_ref IB VSS VSS sg13_lv_nmos w=2u l=4u     ; 0.25 uA, also in test mode
-xcas_pdiode cas_ref cas_ref VDD VDD sg13_lv_pmos w=4u l=2u     ; turns the sink into a source
-xcas_pout cas cas_ref VDD VDD sg13_lv_pmos w=4u l=2u   ; about 0.33 uA into the replica
-xcas_top cas cas cas_mid VSS sg13_lv_nmos w=14u l=4u ng=2      ; cascode density
-xcas_bottom_top cas_mid cas_mid cas_1 VSS sg13_lv_nmos w=5.2u l=10u  ; mirror density, with the DIBL of the cascodes taken up
-xcas_bottom_mid cas_1 cas_mid cas_2 VSS sg13_lv_nmos w=5.2u l=10u    ; width set on the stack, which needs more Vgs than one device
-xcas_bottom_bottom cas_2 cas_mid VSS VSS sg13_lv_nmos w=5.2u l=10u    ; same as xcas_bottom_top
+* source
+xsource source_drain load_b VDD VDD sg13_lv_pmos w=19.2u l=4u ng=64      ; 64 units, later 1 + 63
+xsource_on source_drain disable_slow VC VDD sg13_lv_pmos w=2u l=0.13u      ; to VC
+xsource_park source_drain enable_slow VSS VDD sg13_lv_pmos w=2u l=0.13u      ; to VSS in test mode
 
-* follower
-* The PMOS cascode sits one Vgs below VC, so the copy sees about the Vsd of xref_out.
-xfollow VDD VC follow VSS sg13_lv_nmos w=0.15u l=6u     ; Vgs a little above the Vsg of xenv_copy_cas
-xfollow_sink follow IB VSS VSS sg13_lv_nmos w=2u l=4u   ; 0.25 uA
+* sink mirror
+* The feed is 0.7% narrower than the source because its drain sits about 0.4 V lower than VC in
+* mid-span.
+xfeed sink_in load_a VDD VDD sg13_lv_pmos w=19.06u l=4u ng=64
+* I R of 2 nUT at every corner, as I is PTAT and the Widlar uses the same rppd: a third of the
+* mismatch and of the Vds sensitivity for a quarter of the gate area.
+xsink_diode sink_in sink_in sink_diode_source VSS sg13_lv_nmos w=9.6u l=5u ng=64      ; 48 um2
+xsink_diode_res sink_diode_source VSS VSS rppd w=0.5u l=327u      ; 170 kohm
+xsink sink_low sink_in sink_source VSS sg13_lv_nmos w=9.6u l=5u ng=64      ; 64 units, later 1 + 63
+xsink_res sink_source VSS VSS rppd w=0.5u l=327u
+* The bypass raises the sink path's gain towards 3 between 0.5 and 1.4 MHz, which cancels most
+* of its two mirror poles. It is linear and bounded, unlike a zero resistor at the diode.
+xsink_lead sink_source VSS cap_cmim w=36.5u l=36.5u      ; 2 pF
+* The cascode holds the sink's Vds at the diode's. At ff_hot that is only about 2 UT, so the
+* replica width is set against the DIBL of the two cascodes there.
+xsink_cascode_top sink_drain cascode cascode_mid VSS sg13_lv_nmos w=1.9u l=5u
+xsink_cascode_bottom cascode_mid cascode sink_low VSS sg13_lv_nmos w=1.9u l=5u
+* The switch is wider than the source's, so the sink branch, slower through its degeneration and
+* cascode, still reaches VC with the source when the tails are boosted at the enable edge.
+xsink_on floor enable_slow sink_drain VSS sg13_lv_nmos w=3.2u l=0.13u      ; from VC
+xsink_park VDD disable_slow sink_drain VSS sg13_lv_nmos w=2u l=0.13u      ; from VDD in test mode
 
-* boost
-* Each side compares a copy of its current with a 1.2 to 1.55 times larger copy of the other
-* side's, and only the excess is mirrored onto VC, so nothing flows inside about 15 mV of error.
-xboost_env down env_side VDD VDD sg13_lv_pmos w=6.7u l=1u ng=10        ; short copies keep the mirror nodes fast
-xboost_env_wide up env_side VDD VDD sg13_lv_pmos w=6.2u l=1u ng=9      ; 1.55 of xboost_ref
-xboost_ref boost_ref ref_side VDD VDD sg13_lv_pmos w=4u l=1u ng=6      ; same finger width as xboost_env
-xboost_ref_diode boost_ref boost_ref VSS VSS sg13_lv_nmos w=4u l=4u ng=2       ; ref copy into the NMOS side
-xboost_ref_wide down boost_ref VSS VSS sg13_lv_nmos w=8u l=4u ng=4     ; 1.2 of xboost_env, DIBL adds the rest
-xboost_ref_copy_cas up cas up_low VSS sg13_lv_nmos w=4u l=1u    ; holds off DIBL while up idles near VDD
-xboost_ref_copy up_low boost_ref VSS VSS sg13_lv_nmos w=4u l=4u ng=2   ; 1:1 ref copy
+* floor
+* The sink's compliance ends at this device's Vsg above its gate, so above the span VC stops
+* there, below the point where the gain is 1 dB over its minimum. The gate sits on the Widlar
+* tap (24 mV at -40 C, 36 mV at 105 C), 30 to 40 mV higher than at VSS. More would put the
+* output above the span over 1 dB above the minimum gain's at ss_cold. Small gate, because its
+* gate current leaks from VC.
+xfloor floor floor_bias VC VDD sg13_lv_pmos w=1.5u l=0.25u
 
-* boost outputs
-* Narrow minimum-length devices leak least at the 60 mV where the idle side rests.
-xdown_diode down down down_mid VSS sg13_lv_nmos w=0.25u l=0.13u        ; takes the down excess
-xdown_diode_low down_mid down VSS VSS sg13_lv_nmos w=0.25u l=0.13u    ; stacked, halves the idle leakage
-xdown_out VC down down_out_mid VSS sg13_lv_nmos w=1.3u l=0.13u ng=5    ; 5.2 times the diode
-xdown_out_low down_out_mid down VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=5      ; stacked like the diode
-xup_diode up up VDD VDD sg13_lv_pmos w=0.5u l=4u       ; takes the up excess, long for low leakage
-xup_out VC up VDD VDD sg13_lv_pmos w=5.2u l=4u ng=10   ; 10.4 times the diode
+* cascode replica
+* A quarter of the feed, so the sink's Vds follows the diode's with the signal as well. Fed from
+* both loads, it held still and Gm0 fell by 17% at ff_hot.
+xreplica cascode load_a VDD VDD sg13_lv_pmos w=4.8u l=4u ng=16
+xreplica_cascode_top cascode cascode replica_mid VSS sg13_lv_nmos w=0.43u l=5u
+xreplica_cascode_bottom replica_mid cascode replica_low VSS sg13_lv_nmos w=0.43u l=5u
+xreplica_bottom replica_low replica_low replica_source VSS sg13_lv_nmos w=2.4u l=5u ng=16      ; 16 sink units
+xreplica_res replica_source VSS VSS rppd w=0.5u l=1308u      ; 4 times the sink's
+
+* squarer boost
+* Each tail gets x^2 / y, with x the difference of a separate sense pair beyond a 9/8 dead zone
+* and y a tenth of IB, so the current grows about as the cube of the error from 10 to 50 mV. An
+* adaptive tail held under a loop gain of 0.85 cannot do that. Fed forward, this cannot run away.
+
+* sense pair
+xsense_env_p sense_a VENVP sense_tail VSS sg13_lv_nmos w=4u l=4u
+xsense_env_n sense_a VENVN sense_tail VSS sg13_lv_nmos w=4u l=4u
+xsense_ref_p sense_b VREF sense_tail VSS sg13_lv_nmos w=4u l=4u
+xsense_ref_n sense_b VREF sense_tail VSS sg13_lv_nmos w=4u l=4u
+xsense_tail sense_tail tail_bias VSS VSS sg13_lv_nmos w=8u l=10u ng=4      ; one tail
+xsense_load_a sense_a sense_a VDD VDD sg13_lv_pmos w=8u l=4u ng=4
+xsense_load_b sense_b sense_b VDD VDD sg13_lv_pmos w=8u l=4u ng=4
+xsense_a_source sense_a_copy sense_a VDD VDD sg13_lv_pmos w=4u l=4u ng=2      ; half of I_a
+xsense_a_copy sense_a_copy sense_a_copy VSS VSS sg13_lv_nmos w=4u l=4u ng=8
+xsense_b_source sense_b_copy sense_b VDD VDD sg13_lv_pmos w=4u l=4u ng=2
+xsense_b_copy sense_b_copy sense_b_copy VSS VSS sg13_lv_nmos w=4u l=4u ng=8
+
+* up side, e > 0
+* The top diode gives the 9/8 sink its Vds.
+xup_rect_source up_rect sense_a VDD VDD sg13_lv_pmos w=8u l=4u ng=4
+xup_rect_sink up_rect sense_b_copy VSS VSS sg13_lv_nmos w=9u l=4u ng=18      ; 9/8 of I_b
+xup_rect_top up_rect up_rect up_x VSS sg13_lv_nmos w=0.5u l=10u
+xup_x up_x up_x VSS VSS sg13_lv_nmos w=4u l=4u
+* The follower forces x through xup_y, whose gate sits at IB's, and the shared source then sets
+* xup_p and xup_n to x^2 / y. The feed's dead zone is half of x's, so it conducts when x starts;
+* below that the block diode keeps it from drawing on the shared source.
+xup_feed_source up_feed sense_a VDD VDD sg13_lv_pmos w=8u l=4u ng=4
+xup_feed_sink up_feed sense_b_copy VSS VSS sg13_lv_nmos w=8.5u l=4u ng=17      ; 17/16 of I_b
+xup_block up_feed up_feed up_block VSS sg13_lv_nmos w=4u l=1u
+xup_y up_block IB up_common VSS sg13_lv_nmos w=1u l=1u      ; y, a tenth of IB
+* Small W/L, since a few nA of leakage here at ff_hot would lift Gm0.
+xup_follower up_common up_feed VSS VSS sg13_lv_nmos w=1u l=2u
+xup_p tail_p up_x up_common VSS sg13_lv_nmos w=24u l=4u ng=6      ; 6 times xup_x
+xup_n tail_n up_x up_common VSS sg13_lv_nmos w=24u l=4u ng=6
+
+* down side, e < 0
+xdown_rect_source down_rect sense_b VDD VDD sg13_lv_pmos w=8u l=4u ng=4
+xdown_rect_sink down_rect sense_a_copy VSS VSS sg13_lv_nmos w=9u l=4u ng=18
+xdown_rect_top down_rect down_rect down_x VSS sg13_lv_nmos w=0.5u l=10u
+xdown_x down_x down_x VSS VSS sg13_lv_nmos w=4u l=4u
+xdown_feed_source down_feed sense_b VDD VDD sg13_lv_pmos w=8u l=4u ng=4
+xdown_feed_sink down_feed sense_a_copy VSS VSS sg13_lv_nmos w=8.5u l=4u ng=17
+xdown_block down_feed down_feed down_block VSS sg13_lv_nmos w=4u l=1u
+xdown_y down_block IB down_common VSS sg13_lv_nmos w=1u l=1u
+xdown_follower down_common down_feed VSS VSS sg13_lv_nmos w=1u l=2u
+xdown_p tail_p down_x down_common VSS sg13_lv_nmos w=24u l=4u ng=6
+xdown_n tail_n down_x down_common VSS sg13_lv_nmos w=24u l=4u ng=6
+
+* enable ramps
+* Both output branches are steered by pairs that switch where the two ramps cross, at VDD/2
+* and RC ln 2 (1.0 to 1.5 us) after an enable edge at every corner, so the cell stays parked
+* while the hold nodes settle and both branches reach VC together.
+xenable_res EN enable_slow VSS rppd w=0.5u l=1640u      ; 850 kohm
+xenable_cap enable_slow VSS cap_cmim w=36.5u l=36.5u      ; 2 pF
+xdisable_res ENB disable_slow VSS rppd w=0.5u l=1640u
+xdisable_cap disable_slow VSS cap_cmim w=36.5u l=36.5u
 
 * loop capacitor
-xcloop VC VSS cap_cmim w=65u l=65u                      ; 6.3 pF, AGC crossover 180 kHz at tt and 270 kHz at ff_cold
-
-* test mode
-* The tail is off and two keepers draw the pair's current from the diodes instead. Their sources
-* sit on the tail's gate, so they hand over to the pair as that gate rises.
-xoff_bias bias ENB VSS VSS sg13_lv_nmos w=1u l=0.13u    ; carries the keepers' 1.2 uA
-xkeep_env env_side IB bias VSS sg13_lv_nmos w=3u l=4u ; sized on the exit step, about the pair share
-xkeep_ref ref_side IB bias VSS sg13_lv_nmos w=3u l=4u   ; matches xkeep_env
-xoff_down down ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; boost outputs to their rails
-xoff_up up EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-
-* floor hold
-* After a step up the sink mirror overshoots to three or four times the tail for about a
-* microsecond, because xsink_zero saturates and the large diode gate slews slowly. With the down
-* boost this carried VC far below the span. While the error is large the arm node rises, and a
-* pair then sources current into VC below about 0.67 V. The arm capacitor keeps the hold on for
-* about 0.8 us after the error has fallen back, until the overshoot has decayed. In regulation
-* the arm stays low and the hold carries no current.
-
-* arm comparator
-xarm_env arm env_side VDD VDD sg13_lv_pmos w=2u l=1u ng=3      ; 0.1 uA, finger width of xboost_env
-xarm_ref arm boost_ref VSS VSS sg13_lv_nmos w=2.3u l=4u        ; 1.15 of xarm_env, trips at 13 to 28 mV of error
-xarm_cap VSS arm VSS VSS sg13_lv_nmos w=2u l=2u        ; release delay, not more: it also slows the arming
-xarm_inv_p armb arm VDD VDD sg13_lv_pmos w=0.3u l=0.13u        ; minimum size, drives one gate
-xarm_inv_n armb arm VSS VSS sg13_lv_nmos w=0.3u l=0.13u        ; minimum size
-
-* floor reference, 5/6 of VREF
-* The bottom of the span sits 55 to 75 mV below VCM at every corner, because the VGA's source
-* node falls as its shunt threshold rises. A replica of the pair and the l = 8 um shunt at a
-* fraction of a microampere moved by 60 to 80 mV over the corners, so the floor is a ratio of VREF.
-xfloor_top VREF floor_ref VSS rppd w=0.5u l=250u       ; unit segments keep the ratio, 1 uA from VREF
-xfloor_bottom1 floor_ref floor_1 VSS rppd w=0.5u l=250u        ; five units below the top
-xfloor_bottom2 floor_1 floor_2 VSS rppd w=0.5u l=250u
-xfloor_bottom3 floor_2 floor_3 VSS rppd w=0.5u l=250u
-xfloor_bottom4 floor_3 floor_4 VSS rppd w=0.5u l=250u
-xfloor_bottom5 floor_4 VSS VSS rppd w=0.5u l=250u
-
-* floor pair, tail only while armed
-xfloor_vc VDD VC floor_tail VSS sg13_lv_nmos w=2u l=2u         ; small gate on VC
-xfloor_ref hold floor_ref floor_tail VSS sg13_lv_nmos w=2u l=2u        ; matches xfloor_vc
-xfloor_arm floor_tail arm floor_src VSS sg13_lv_nmos w=0.3u l=0.13u    ; short for a high threshold above the idle arm level
-xfloor_tail floor_src bias VSS VSS sg13_lv_nmos w=5.3u l=4u    ; 0.8 uA, off in test mode with the OTA tail
-
-* hold output
-* The bleed takes the first third of the pair's current, so the hold stops about 25 mV above
-* floor_ref instead of fading out over 0.1 V and lifting VC while the overshoot decays.
-xhold_bleed hold cas_ref VDD VDD sg13_lv_pmos w=3.2u l=2u      ; 0.26 uA, a third of the tail
-xhold_diode hold hold VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; short, so the hold gate slews in 0.1 us
-xhold_out VC hold hold_src VDD sg13_lv_pmos w=8u l=0.5u ng=2   ; 16 times the excess, 6 uA at 0.1 V below the floor
-xhold_on hold_src armb VDD VDD sg13_lv_pmos w=2u l=0.5u        ; open only while armed, for the idle leakage into VC
-xoff_hold hold EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; hold off in test mode
-xoff_arm arm ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; arm low in test mode
+xcloop VC VSS cap_cmim w=65u l=65u      ; 6.3 pF
 
 .ends loop_filter

@@ -64,15 +64,16 @@ First review
        total 4.8 mV sigma, 0.8 dB. The only mismatch row runs open loop in test mode.
      - serious
      - Those pairs at 40 um2 or more each; closed-loop settled amplitude over the 30 fixed seeds
-     - Project row regulation_mismatch (30 seeds at tt, gated) and ``make mismatch-regulation``,
-       recorded in doc/records; row offset
+     - Project row regulation_mismatch (the closed-loop settled output after the steps of the
+       settling_seeds testbench, 30 seeds at tt and at ss_cold, gated); row offset
    * - 7
      - The clockless test decode has no timed path, so the flow slack rows cannot be printed
      - OpenSTA finds no path from TEST, and both slack rows fail on every run.
      - serious
      - The flow's SDC times TEST to the controls against a 100 ns virtual clock with input and
        output delays and a 5% derate
-     - Not covered yet: the logic and its flow are not built, and their rows are pending
+     - Rows flow_slack_slow and flow_slack_fast (the flow bench reads setup and hold slack at the
+       slow and fast corners from that SDC) and flow_violations
    * - 8
      - A transmission gate between the loop filter and VC has a dead band at ss_cold
      - At 1.08 V and -40 C the two thresholds with body effect sum to about 1.28 V, so the gate is
@@ -198,3 +199,90 @@ and a few short runs of single steps and operating points at tt, ss_cold and ff_
      - minor
      - VDD, the bench supply behind IBIAS, IBIAS and VREF ramp together over 10 us, with TEST open
      - Row startup at every corner
+
+Review of the signed-off channel and of the acquisition plan
+------------------------------------------------------------
+
+The signed-off channel was read again as at a design review, with a few steps simulated from other
+starting states over the 30 fixed seeds at tt, ss_cold and ff_hot (D1 to D5). The plan for the
+acquisition and track modes was then read with the specification, the plan and the netlists,
+working cases by hand, with nothing simulated (P1 to P5). The track-mode findings have no rows
+yet: the track mode is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A step down from a settled servo missed 10 us under mismatch
+     - 320 to 32 mVpp: 7 of 30 seeds at tt took 10.7 to 20.7 us
+     - blocking
+     - A hold node per output, their mean regulated; settled-start testbenches
+     - Rows settling_mismatch, settling_up_mismatch
+   * - D2
+     - Above the span the floor hold latched the gain at the span's bottom
+     - 640 mVpp for 20 us: +8.7 dB at tt and +9.0 dB at ss_cold, where the minimum gain gives
+       about +2 dB.
+     - serious
+     - No positive feedback in the loop filter; the sink's compliance ends at an output floor
+       below the point where the gain is 1 dB over its minimum
+     - Project rows overload_level and overload_return at every corner
+   * - D3
+     - In acquisition the loop modulates the gain within an OFDM symbol
+     - 26 tones at the top of the span: the per-tone gain errs by -13.7 dB RMS against a frozen
+       gain.
+     - serious
+     - A track mode with the loop filter at about 1/64 of its transconductance
+     - Not covered: the track mode is not built
+   * - D4
+     - The review table called finding 7 uncovered
+     - The flow's slack rows were met in CI while the table still said pending.
+     - minor
+     - The table names the rows
+     - The first table above
+   * - D5
+     - The drawn vga's corners and row were the project's own
+     - signoff/vga.toml held its own corners and limit.
+     - minor
+     - signoff/vga.toml includes the locked signoff/vga.limits.toml
+     - The lock check in both configurations
+   * - P1
+     - Two hold nodes add a quarter period of delay to the AGC loop
+     - At the 270 kHz crossover of ff_cold that is 24 deg: agc_pm would fall to about 40 deg.
+     - blocking
+     - Gm0 set for about 175 kHz at ff_cold, its temperature spread narrowed by a PTAT-like tail
+       bias, the incremental gm kept near Gm0 close to balance
+     - Row agc_pm at every corner
+   * - P2
+     - Scaling the transconductance by its bias puts charge on VC
+     - Cutting the bias by 64 moves the mirror gates by about 140 mV, 38 mV on VC.
+     - blocking
+     - Track-mode division by steering 63 of 64 output units into a node held at VC; the output
+       branches are already built from 64 units
+     - Not covered: the track mode is not built
+   * - P3
+     - The TRACK edge freezes a random point of the acquisition wander
+     - VC wanders about 5.5 dB with 52 tones at the top of the span.
+     - serious
+     - The transconductance falls in steps over some 70 us
+     - Not covered: the track mode is not built
+   * - P4
+     - A mean formed inside one input stage is not a mean
+     - Two devices on one side of one pair regulate 2.3 to 8.6 mV above the mean with the post-step
+       offset.
+     - serious
+     - Two complete pairs of equal tails, VENVP and VENVN each against VREF, outputs summed
+     - Block testbench lf_offset (balance with the nodes 30 mV apart); rows settling_mismatch and
+       regulation_mismatch over the seeds
+   * - P5
+     - Track mode has no way out of a step
+     - A step up with TRACK high leaves the output clipped for some 35 us.
+     - serious
+     - An overload flag restores the full current
+     - Not covered: the track mode is not built

@@ -493,3 +493,206 @@ Testbenches and measurements
   2648 s (44.1 minutes, with four tt simulations of `make main` beside it for about six minutes)
   and about 280 CPU-minutes; the longest single command was agc_loop at ss_cold, 426 s. The aims
   of 30 minutes and 150 CPU-minutes are missed, and no row or fault was dropped to meet them.
+
+Acquisition over mismatch
+-------------------------
+
+The channel as first signed off held its acquisition only from the states that its testbenches
+started in. The failures below led to a detector with a hold node per output and a loop filter
+with one smoothly rising transconductor, and to settling testbenches that start each step from a
+settled servo. Figures are from schematic runs of those blocks with the vga extracted, at the
+corner named, unless a block testbench is named.
+
+Failing cases of the first design
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+- After a 320 to 32 mVpp step from a level where the servo had settled (its time constant at 320
+  mVpp is about 0.1 ms), 7 of the 30 seeds at tt settled in 10.7 to 20.7 us and 13 of 30 at ss_cold
+  missed, three of them cycling between -9 and -1 dB with a period of about 3.5 us. The part of the
+  vga offset that does not scale with gain jumps about nine times at such a step, the full-wave
+  detector followed the larger output and lost twice the offset from the amplitude, and the boost
+  and floor-hold side loops of the loop filter, with time constants near the loop's own, turned
+  the error into a cycle. The old settling testbench dwelt only 15 us before each step down and saw
+  about a ninth of the jump.
+- With 640 mVpp at the input the armed floor hold latched the gain near the bottom of the span
+  (+8.7 dB at tt, +9.0 dB at ss_cold, where the minimum gain gives about +2 dB).
+
+Plan of the rebuilt blocks
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The plan of the rebuilt detector and loop filter was read against the kit's figures, with three
+short ngspice checks of its devices, before any of it was built. What that reading found and what
+the netlists now do:
+
+- Small output mirrors with no cascode give about 36 dB of DC gain (the kit's NMOS Early voltage
+  in weak inversion is 2 to 3 V), which moves the setpoint about 10 mV at the top of the span: the
+  sink has a replica-biased NMOS cascode.
+- A 2u/2u PMOS diode load leaves the input pairs 83 mV of headroom at ss_cold: the loads are
+  weak-inversion devices of 77 um2 in 64 units, with their poles near 2 MHz.
+- Mirror devices of a few um2 add 0.8 to 1.5 mV of offset each (1.9 mV in all, against 0.36 mV
+  from the pairs): every device that carries the quiescent current is 30 um2 or more.
+- The planned current law needed an adaptive-tail factor of 0.82 to 0.95, and a 5% copy error
+  then takes it to 1, a latch: the boost is fed forward instead (see Loop filter).
+- The settling budget was worked at the fastest point of the span; at ss_hot the slowest point
+  sits near 47 kHz of crossover and a step down would take about 11 us. The tails are PTAT-like,
+  from a Widlar cell.
+- Each hold node carries about 1.55 pF, not 1.9 pF, once the loop filter's input is a real pair;
+  the release would be 25 mV/us. Each node's capacitor is 31.2 um square.
+
+Peak detector
+^^^^^^^^^^^^^
+
+- A fast-discharge comparator on each hold node sees that node's peak, about 10 mV above its mean,
+  so it would trip once the output offset passed 12 to 20 mV, and offsets of 30 to 100 mV occur for
+  several microseconds after a step down. One comparator now senses the mean of the two nodes
+  through two input pairs with summed currents and pulls both nodes with equal currents. With a
+  50 mV output offset the mean moves by 0.004 dB or less (det_offset) and the comparator stays
+  idle.
+- Its first version had tails of 0.5 and 1 uA with 64 kohm between them, 8 um2 devices and a 4 um2
+  load: the onset spread with a sigma of 2.45 mV and its lowest seed at ff_cold was 14.6 mV. With
+  the whole tail on the VREF side, a tail error only scales the drop across the resistor; with 32
+  um2 pairs and load the sigma is 1.2 mV.
+- 8u/2u comparator pairs with an 8u/4u load put the VREF-side device at 0.06 V of Vds at ss_hot,
+  and the onset rose to 48 to 52 mV. Long, narrow pairs (4u/8u) and a wide, short load fixed it.
+- The wide load left the comparator output only 0.27 V of swing at ff_hot, and with the idle
+  steering device 16 times the pull stack the pull reached 0.97 uA and the two nodes' currents
+  differed by 18% at a 50 mV offset. At 4 times the stack: 1.20 uA, 5%, and 1.5 nA idle leakage at
+  ss_hot.
+- A loop filter input modelled as one gate with its source held at 0.3 V sat in strong inversion
+  and loaded each node with 0.94 pF. The block testbenches now load each node with a real input
+  pair and its tail, 0.34 pF at every corner, and each node's capacitor is 31.2 um square for about
+  1.9 pF in all.
+- The detector error e rose from about 4.5 to about 9.6 mV, because each node now droops for a
+  whole period before its next peak. The top unit of the VCM divider went from 87.8 to 80.3 um.
+- In test mode the joined nodes and the tester's 10 pF read 7.6 mV under the output peak at tt
+  (atest_peak, at most 5 mV): the 0.5 um S3 gates let ATEST share charge with each node after its
+  peak, and with the charge mirrors at 1:2 the follower could not refill 14 pF in the short window
+  near the peak. With 2 um S3 gates the error was 6.6 mV; with 1:1 charge mirrors as well it is 3.3
+  to 4.2 mV over the corners. A 3:4 mirror read 5.003 mV at tt. The 1:1 mirrors lower the
+  follower's phase margin to 62.3 deg at ff_cold (detector_pm, at least 60 deg).
+
+Loop filter
+^^^^^^^^^^^
+
+- The first cut used adaptive tails (A of about 0.6). In the channel a step up took 5.1 us at tt
+  and 6.1 us at ss_cold, and the return from 640 mVpp 9.3 us at tt: the fast discharge pulls the
+  hold nodes down between their refreshes, so during the whole slew the loop filter saw only +20
+  to +50 mV of mean error, and a step down cannot make the error larger than about -40 mV. The
+  weak-inversion pair's tanh cancels most of an adaptive tail there, and its loop gain must stay
+  under 0.85 over the seeds. The tails now get a fed-forward boost instead: a small sense pair,
+  rectified beyond a 9/8 dead zone (about 4 mV), sets an extra tail current of x^2/y in each pair,
+  which grows about as the cube of the error from 10 to 50 mV and cannot run away. Step up 2.9 us
+  at tt and 3.1 us at ss_cold, step down 3.7 and 4.0 us, return 6.3 us at tt.
+- The first squarer formed (a+b)/4 - ab/(a+b), a small difference of large currents, and mismatch
+  moved Gm0 by about 10%. It now squares the rectified difference, which is zero inside the dead
+  zone.
+- The boost mirror into the tails at L = 0.5 um gave about three times its ratio (drain-induced
+  barrier lowering); L = 4 um with matched drain voltages fixed it.
+- At ff_hot the 9/8 rectifier sink went into triode, a standing boost of 18% appeared and Gm0 rose
+  10%. A stacked diode gives the sink its headroom.
+- Injecting the boost into the loads let leakage near balance change Gm0 by up to 20% at the hot
+  corners; it now goes into the tails, where a standing current only scales the tail.
+- Reverse current through the squarer's y device when its feed was off gave a negative Gm at
+  balance; a blocking diode and a feed with half of x's dead zone fixed it.
+- One 11.2 um output finger carried about twice the current of the same width in fingers of 10 um
+  or less (the kit trap), so the first channel runs used a stronger law than intended.
+- A 20 to 40 nA keep-alive current into the squarer's x node made the parked cell's operating
+  point fail in 1 of 30 seeds at ss_cold, leaving VC at 24 mV; it was removed.
+- A replica cascode at another current density left the sink's Vds 70 mV under the diode's (1 mV
+  of offset at tt); the NMOS sink mirror at 2 to 3 UT of Vds at ff_hot turned 1 mV of cascode DIBL
+  into 0.45% of current (up to 2.5 mV of offset). The replica now runs at the mirror's density and
+  the sink is degenerated with I R of about 2 nUT.
+- Unit arrays written with m shared one width draw, which is 0.7 to 2.7% on 0.15 to 0.6 um units
+  (1.02 mV of offset sigma); they are written as fingers of one device.
+- Zero resistors between the diode drains and gates gave a good small-signal lag, but after a
+  +250 mV step the drain node ran to the rail, the copies overshot several times and VC cycled near
+  the floor, the mechanism of the old floor-hold failure. The loads are plain diodes, and a bounded
+  2 pF capacitor across the sink's degeneration resistor cancels most of the mirror lag.
+- Switching the tails off in test mode made both mirrors dip at the exit and kicked VC by 5 to 8
+  mV; the tails stay on and only the output branches are steered, each by a pair on slow RC ramps,
+  so the cell stays parked for 1.0 to 1.8 us after TEST falls while the hold nodes settle (review
+  A8), and the edge moves no node fast.
+- A merged output node switched to VC by one transmission gate railed in test mode and dumped 2 to
+  6 mV at connection; a source steering PMOS with its body on its own source forward-biased in test
+  mode (21 nA into VC at ff_hot); sink steering below the cascode let the source reach VC first
+  (+70 mV at ff_hot); and a cascode replica shared with the input branch starved the diode at
+  ss_cold (5 mV kick). Each was rebuilt as the netlist now has it.
+- A Widlar reference alone rises slower than T (its log term), which left Gm0 15% higher cold than
+  hot; a density ratio of 128 and a fixed share of IB taken off bring the temperature spread to 5
+  to 7%.
+- Left alone above the span, VC fell to about 0.1 V and the return took more than 10 us. The sink
+  now ends its compliance at the Vsg of a PMOS whose gate sits on a tap of the Widlar resistor:
+  0.46 to 0.56 V with a small positive error. A tap at 45% lifted it 64 mV at ss_cold and put the
+  output at 640 mVpp 1.5 dB over the minimum gain's level (at most 1 dB); the tap is at 20%.
+- The loop filter's DC gain stays under 50 dB near the top of VC where VDD is 1.08 V: 43 dB at
+  0.9 V and ss_hot, 14 to 30 dB at 1.0 V, because the source branch leaves saturation. This is a
+  miss of the plan's budget, not of a specification row: regulation_low and regulation_high hold
+  at every locked corner (see the whole run).
+
+Channel and testbenches
+^^^^^^^^^^^^^^^^^^^^^^^
+
+- With Gm0 set for 148 kHz of crossover at ff_cold (0.60 of the first design's), every step took 5
+  to 8 us at tt, ss_cold and ss_hot. The Widlar resistor went from 320 to 256 kohm: 174 kHz at
+  ff_cold with 62 deg of margin, and steps 20% faster.
+- The settled start first compared the output's DC over the test-mode cycle with the operating
+  point's within 1 mV, and failed every run: the signal itself shifts the output DC by about 2 mV
+  (the vga's even-order distortion and the detector's charging pulses). The bound is now 10 mV, a
+  check for a start far from settled only; a start that ngspice reached through its transient
+  fallback fails on its own, from the log.
+- The level after each step was first read 9 to 12 us after it, and the drift check (0.2 dB over
+  three cycles) failed at tt: the loop's linear tail (about 1.3 us) had not passed. The windows
+  are 14 us, and the level is read 11 to 14 us after the step.
+- With the loop filter parked for about 1.5 us after TEST falls, test_exit read VC 2.5 to 3 us
+  after the edge, and found -0.43 dB at tt: near the bottom of the span the shunts expand the
+  gain by 0.65 dB at 200 mVpp, so the small-signal gain's amplitude regulated 0.65 dB high in test
+  mode and the loop then corrected it. That is the loop's own regulation, not a step of the exit.
+  The testbench now corrects the amplitude on a short test-mode transient first: -0.01 dB at tt,
+  +0.09 dB at ff_cold.
+- The overload testbench read its minimum-gain AC table as complex, and ngspice writes the
+  magnitude as one real column.
+- The model testbench took about 6 minutes a corner, 192 s of it in the 90 us regulation staircase
+  that agreement compares with, and its planted fault reran all of it at every corner. Agreement
+  now compares three levels (20, 80 and 320 mVpp), each from a settled start and read 9 to 12 us
+  later (4.5 minutes a corner), and the model's slope ratio, which the shunt fault moves, has a
+  testbench of its own that runs only the forward path's two decks (about 1 minute a corner).
+
+Model of the rebuilt blocks
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+- The first loop filter deck's title contained a word that the log scan takes for a failed run,
+  the trap met before; the titles avoid it.
+- With the tracking copy and the loop filter in one deck with the grid of both hold nodes, every
+  outer sweep step needed gmin stepping and the deck took about 8 minutes. It is split into
+  detector.sp (about 25 s) and detector_track.sp, and the loop filter's input capacitance (0.30 pF
+  a node) is measured in loop_filter.sp and added to each node.
+- Sub-nanoampere creep in the charge sweep put the charging onset at -20 mV, so the waveform model
+  took its charging path on 46% of samples. Charging under 1% of the bleed is dropped: onset -5.5
+  mV, 23% of samples.
+- Two real poles and a zero fitted the loop filter's AC run at 28% RMS, with coincident poles,
+  because the response peaks +2.35 dB near 1 MHz. The shape is now (1 + s n1 + s^2 n2) / (1 + 2 zeta
+  s/w0 + (s/w0)^2) and fits within 3 to 10% RMS; its least-squares refinement is regularised.
+- A loop filter table of the mean error alone settled 1.8 to 2.9 us too fast after steps up: there
+  each hold node swings about 150 mV (refreshed at its own peak, pulled down between by the mean's
+  fast discharge), and the two saturating pairs then deliver about a tenth of what the mean would
+  give. A table over both nodes' own errors at VC = 0.65 V, mapped to an equivalent mean error,
+  brought the steps to -0.95 to +0.11 us of the transistors with the first loop filter.
+- The stepped record shows the current held near a fast limit and then rising as the tails'
+  boost builds up. A slew limit did not describe it; a fitted fast limit with a lag on the boost
+  does (step RMS at tt from 0.155 to 0.080 uA).
+- The settled VC's root finder stopped inside the output floor's zero-current range and returned 0
+  or 0.196 V; it now halves the interval and finds the top of that range. The DC-gain print skips
+  levels below the floor, where the current never crosses zero.
+- At ss_hot one node solved with the other held high found no detector balance, because the mean's
+  fast discharge beats one half's charge; the two nodes are solved tied together first. At ff_hot
+  negative release is allowed off the diagonal, where the fast discharge pushes current into the
+  low node.
+- Two hold nodes made the waveform model take 1.4 s for 1 ms; the release alone every 20 ns while
+  the fast discharge is idle, the grid of both nodes read inline and no charging substeps when no
+  output is near its node bring it to about 1.1 s under load.
+- Open: on the acquisition record with the final loop filter the model settles 1.4 to 2.0 us slower
+  than the transistors on all eight steps (the aim is within 30% or 0.7 us). Replayed on the
+  channel's own hold-node waveforms the loop filter model delivers what the transistors do, and the
+  channel's VC moves as if about 5 pF were on it where the model has about 8 pF; the vga shunt
+  gates' charge against VC is measured only with no signal, and a table of it against the signal
+  amplitude is the likely next step.

@@ -1,31 +1,34 @@
 """agc_loop command bench: AGC loop phase margin at the fastest point of the span.
 
-A test-mode gain sweep finds the control voltage where d(ln G)/dVC is largest;
-the closed loop is then run with the input amplitude that settles there, under a
-small four-tone amplitude modulation, and the envelope transfer gives T.
+The gain table finds the control voltage where d(ln G)/dVC is largest; the closed loop then
+starts settled there, in test mode with VC forced, takes the input amplitude that regulates at
+that gain under a small five-tone amplitude modulation, and the envelope transfer gives T.
 """
 
 import sys
 
 import numpy as np
 
-from ravagc import post, spice
+from ravagc import post, settling, spice
 from ravagc.loopgain import crossover_margin, envelope_loop_gain
 from ravagc.measure import REFERENCE_VPP, envelope
 from ravagc.waves import MeasureError, read_table
 
-TONES = (40e3, 100e3, 200e3, 350e3)
-SETTLE = 30e-6
-RECORD = 100e-6
+TONES = (50e3, 100e3, 150e3, 200e3, 300e3)
+RELEASE = 1e-6
+SETTLE = 10e-6
+RECORD = 40e-6
 
 
 def measure():
-    folder = spice.run("sweep", spice.compose("benches/gain_range.sp", {}))
-    vforce, gain = post.gain_sweep(folder)
-    _, fastest_vc, fastest_db = post.slope_ratio(vforce, gain)
+    folder = spice.run("gain_table", spice.compose("benches/search/gain_table.sp", {}))
+    vc, gain_db = settling.gain_table(folder)
+    _, fastest_vc, fastest_db = post.slope_ratio(vc, gain_db)
     vin_pp = REFERENCE_VPP * 10 ** (-fastest_db / 20)
 
-    spice.run("loop", spice.compose("benches/agc_loop.sp", {"vin_pp": vin_pp}))
+    spice.run("loop", spice.compose("benches/agc_loop.sp", {
+        "vin_pp": vin_pp, "vforce": fastest_vc, "release": RELEASE, "stop": SETTLE + RECORD}),
+        settled_start=True)
     table = read_table(folder / "out.txt", ["time", "vout", "vin"])
     start = SETTLE
     stop = SETTLE + RECORD

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ravagc.loopgain import phase_margin, tian_loop_gain
-from ravagc.measure import db_re_reference, envelope, settled_pp, settling_time
+from ravagc.measure import db_re_reference, settled_pp
 from ravagc.waves import MeasureError, read_complex_table, read_table
 
 CARRIER = 1e6
@@ -21,9 +21,6 @@ SETTLED_DRIFT_DB = 0.2
 
 REGULATION_STEPS_US = [0, 30, 45, 60, 75, 90]
 REGULATION_INPUTS_MVPP = [20, 40, 80, 160, 320]
-
-# (step time, end of window, direction) of the settling bench
-SETTLING_STEPS_US = [(25, 40, "up"), (40, 55, "down"), (65, 80, "up"), (80, 95, "down")]
 
 
 def run_folder():
@@ -66,15 +63,6 @@ def regulation(folder):
     return figures
 
 
-def settling(folder):
-    time, vout = transient(folder, "vout")
-    times = {"up": [], "down": []}
-    for step, stop, direction in SETTLING_STEPS_US:
-        value = settling_time(time, vout, CARRIER, step * 1e-6, stop * 1e-6)
-        times[direction].append(value * 1e6)
-    return {"up_us": max(times["up"]), "down_us": max(times["down"])}
-
-
 def supply(folder):
     time, vout, idd = transient(folder, "vout", "idd")
     end = time[-1]
@@ -101,21 +89,21 @@ STABILITY_LOOPS = {
     "vga1_cmfb_pm_deg": ["vga1_cm"],
     "vga2_cmfb_pm_deg": ["vga2_cm"],
 }
-DETECTOR_LOADS = 5
+DETECTOR_SIDES = ("p", "n")
+DETECTOR_LOADS = ("0", "0.3u", "1u", "2u", "4u")
 
 
 def stability(folder):
     figures = {figure: min(loop_margin(folder, name) for name in names)
                for figure, names in STABILITY_LOOPS.items()}
-    names = sorted(path.name[:-len("_v.txt")] for path in folder.glob("det_*_v.txt"))
-    if len(names) != DETECTOR_LOADS:
-        raise MeasureError(f"{len(names)} detector load steps written, {DETECTOR_LOADS} expected")
-    detector = [loop_margin(folder, name) for name in names]
-    figures["detector_pm_deg"] = min(detector)
+    for side in DETECTOR_SIDES:
+        figures[f"detector_{side}_pm_deg"] = min(loop_margin(folder, f"det_{side}_{load}")
+                                                 for load in DETECTOR_LOADS)
+    figures["detector_pm_deg"] = min(figures[f"detector_{side}_pm_deg"] for side in DETECTOR_SIDES)
     return figures
 
 
-SWEEP_POINTS = 41
+SWEEP_POINTS = 30
 
 
 def gain_sweep(folder):
@@ -215,8 +203,8 @@ ATEST_LEVELS_US = (20, 40)
 
 
 def atest(folder):
-    """ATEST against the hold node and against the output peak it should follow."""
-    table = read_table(folder / "out.txt", ["time", "outp", "outn", "atest", "venv"])
+    """ATEST against the joined hold nodes and against the larger output peak that they follow."""
+    table = read_table(folder / "out.txt", ["time", "outp", "outn", "atest", "venvp", "venvn"])
     time = table["time"]
     track, peak_error = [], []
     for end in ATEST_LEVELS_US:
@@ -228,7 +216,8 @@ def atest(folder):
             raise MeasureError("too few points in the last two cycles")
         grid = np.linspace(end - 2 / CARRIER, end, 2001)
         atest_mean = np.mean(np.interp(grid, time, table["atest"]))
-        venv_mean = np.mean(np.interp(grid, time, table["venv"]))
+        venv_mean = 0.5 * (np.mean(np.interp(grid, time, table["venvp"]))
+                           + np.mean(np.interp(grid, time, table["venvn"])))
         peak = max(np.interp(grid, time, table["outp"]).max(), np.interp(grid, time, table["outn"]).max())
         track.append(abs(atest_mean - venv_mean) * 1e3)
         peak_error.append(abs(atest_mean - peak) * 1e3)
@@ -239,7 +228,6 @@ BENCHES = {
     "function": function,
     "startup": function,
     "regulation": regulation,
-    "settling": settling,
     "supply": supply,
     "stability": stability,
     "gain_range": gain_range,

@@ -608,7 +608,7 @@ def acquisition(out):
     folder = Path(out) / RUN_FOLDER.format(bench="acquisition")
     record = AcquisitionRecord([])
     try:
-        time, vout, vc, venv = read_transient(folder, "vout", "vc", "venv")
+        time, vout, vc, venvp, venvn = read_transient(folder, "vout", "vc", "venvp", "venvn")
         if time[-1] < stop * (1 - 1e-9):
             raise RecordError(f"{folder}: the transient ends at {time[-1] * 1e6:.2f} us")
         record.analysis_s = analysis_seconds(folder)
@@ -619,7 +619,8 @@ def acquisition(out):
         return record
     record.steps = measure_transistor_steps(time, vout, steps)
     peak_times, peak_pp = transistor_envelope(time, vout, steps)
-    record.data.update(time=time, vout=vout, vc=vc, venv=venv, peak_times=peak_times, peak_pp=peak_pp)
+    record.data.update(time=time, vout=vout, vc=vc, venvp=venvp, venvn=venvn, peak_times=peak_times,
+                       peak_pp=peak_pp)
 
     model_times = np.arange(int(round(stop / 10e-9)) + 1) * 10e-9
     input_vpp = profile(levels, model_times)
@@ -634,8 +635,9 @@ def acquisition(out):
         return record
     record.data["model_pp"] = model_pp
     trace = getattr(model.run_envelope, "last", None)
-    if isinstance(trace, dict) and {"time", "vc", "venv"} <= set(trace):
-        record.data.update(model_trace_time=trace["time"], model_vc=trace["vc"], model_venv=trace["venv"])
+    if isinstance(trace, dict) and {"time", "vc", "venvp", "venvn"} <= set(trace):
+        record.data.update(model_trace_time=trace["time"], model_vc=trace["vc"], model_venvp=trace["venvp"],
+                           model_venvn=trace["venvn"])
     measure_model_steps(record.steps, model_times, model_pp, peak_times, peak_pp)
     after = peak_times > steps[0].time
     gap = 20 * np.log10(np.interp(peak_times[after], model_times, model_pp) / peak_pp[after])
@@ -780,7 +782,7 @@ def ofdm_run(out, bench, model=None, parameters=None, model_failure=""):
     data = {"times": times, "vin": vin}
     folder = Path(out) / RUN_FOLDER.format(bench=bench)
     try:
-        time, vout, vc, venv, ocm = read_transient(folder, "vout", "vc", "venv", "ocm")
+        time, vout, vc, venvp, venvn, ocm = read_transient(folder, "vout", "vc", "venvp", "venvn", "ocm")
         if time[-1] < stop * (1 - 1e-9):
             raise RecordError(f"{folder}: the transient ends at {time[-1] * 1e6:.2f} us")
         run.analysis_s = analysis_seconds(folder)
@@ -789,8 +791,8 @@ def ofdm_run(out, bench, model=None, parameters=None, model_failure=""):
             run.load = load_average(folder)
         except RecordError:
             run.load = None
-        data.update(transistor_time=time, transistor_vout=vout, transistor_vc=vc, transistor_venv=venv,
-                    transistor_ocm=ocm)
+        data.update(transistor_time=time, transistor_vout=vout, transistor_vc=vc, transistor_venvp=venvp,
+                    transistor_venvn=venvn, transistor_ocm=ocm)
         run.transistor = ofdm_figures(time, vin, vout, vc, input_times=times)
     except (RecordError, MeasureError) as error:
         run.transistor_failure = str(error)
@@ -799,7 +801,8 @@ def ofdm_run(out, bench, model=None, parameters=None, model_failure=""):
             start = float(data["transistor_vc"][0]) if "transistor_vc" in data else None
             model_vout, model_vc = model_waveform(model, parameters, times, vin, start)
             data.update(model_vout=model_vout)
-            data.update(model_vc=model_vc, model_venv=model.run_waveform.last.get("venv"))
+            data.update(model_vc=model_vc, model_venvp=model.run_waveform.last.get("venvp"),
+                        model_venvn=model.run_waveform.last.get("venvn"))
             run.model = ofdm_figures(times, vin, model_vout, model_vc)
         except (RecordError, MeasureError) as error:
             run.model_failure = str(error)

@@ -8,6 +8,10 @@ from ravagc.waves import MeasureError
 
 ERROR_MARKERS = ("error", "simulation interrupted", "timestep too small", "aborted")
 
+# ngspice falls back to a transient operating point when gmin and source stepping fail, and the
+# state it leaves is not settled: a slow loop such as the offset servo is then still moving.
+FALLBACK_MARKER = "transient op started"
+
 
 def signoff_paths():
     try:
@@ -28,8 +32,12 @@ def compose(template, parameters):
     return "\n".join(body + lines[1:]) + "\n"
 
 
-def run(name, deck, timeout=1800):
-    """Run one deck in the run folder; any error in its log raises MeasureError."""
+def run(name, deck, timeout=1800, settled_start=False):
+    """Run one deck in the run folder; any error in its log raises MeasureError.
+
+    With settled_start, an operating point that ngspice reached only through its transient
+    fallback raises MeasureError too.
+    """
     folder, _, _ = signoff_paths()
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -46,4 +54,6 @@ def run(name, deck, timeout=1800):
         lowered = line.lower()
         if any(marker in lowered for marker in ERROR_MARKERS) and "warning" not in lowered:
             raise MeasureError(f"{name}: {line.strip()}")
+        if settled_start and FALLBACK_MARKER in lowered:
+            raise MeasureError(f"{name}: the operating point fell back to a transient one, so the start is not settled")
     return folder

@@ -53,31 +53,6 @@ def test_regulation_short_record_fails(tmp_path):
         post.regulation(tmp_path)
 
 
-def settling_wave(taus_us):
-    """Settling bench record whose four steps recover with the time constants given."""
-    stop = 95e-6
-    time = np.linspace(0, stop, int(round(stop / 2e-9)) + 1)
-    amplitude = np.full_like(time, 0.2)
-    for (step, end, direction), tau in zip(post.SETTLING_STEPS_US, taus_us):
-        inside = (time >= step * 1e-6) & (time < end * 1e-6)
-        start = 0.6 if direction == "up" else 0.03
-        amplitude[inside] = 0.2 + (start - 0.2) * np.exp(-(time[inside] - step * 1e-6) / (tau * 1e-6))
-    return time, amplitude / 2 * np.sin(2 * np.pi * F * time)
-
-
-@pytest.mark.parametrize("taus", [[1, 1, 2, 0.5], [2, 0.5, 1, 1]])
-def test_settling_worst_up_and_down_in_either_order(tmp_path, taus):
-    time, vout = settling_wave(taus)
-    write_wave(tmp_path / "out.txt", time, vout=vout)
-    figures = post.settling(tmp_path)
-    up_tau = max(taus[0], taus[2])
-    down_tau = max(taus[1], taus[3])
-    up = up_tau * np.log(0.4 / (0.2 * 10 ** (1.5 / 20) - 0.2))
-    down = down_tau * np.log(0.17 / (0.2 - 0.2 / 10 ** (1.5 / 20)))
-    assert figures["up_us"] == pytest.approx(up, abs=1.01)
-    assert figures["down_us"] == pytest.approx(down, abs=1.01)
-
-
 def test_slope_ratio_known_curve():
     # Two straight segments: 20 dB/V up to 0.6 V, then 40 dB/V; the span lies across both.
     vforce = np.linspace(0, 1.2, 49)
@@ -133,27 +108,35 @@ def tian_files(folder, name, frequency, gain, r_out=1e3, r_in=1e3):
     write_ac(folder / f"{name}_i.txt", frequency, ip=iprobe)
 
 
-def test_stability_picks_the_worst_detector_load(tmp_path):
-    frequency = np.logspace(0, 9, 900)
+def write_stable_loops(folder, frequency, poles):
     s = 1j * frequency
-    loads = []
     for name, second_pole in [("servo", 2e6), ("servo_cm", 5e6), ("vga1_cm", 8e6), ("vga2_cm", 3e6)]:
-        tian_files(tmp_path, name, frequency, 2000 / ((1 + s / 1e3) * (1 + s / second_pole)))
-    for load, second_pole in zip(["0", "0.3u", "1u", "2u", "4u"], [9e6, 4e6, 1e6, 3e6, 8e6]):
-        tian_files(tmp_path, f"det_{load}", frequency, 2000 / ((1 + s / 1e3) * (1 + s / second_pole)))
-        loads.append(load)
+        tian_files(folder, name, frequency, 2000 / ((1 + s / 1e3) * (1 + s / second_pole)))
+    for side, side_poles in poles.items():
+        for load, second_pole in zip(["0", "0.3u", "1u", "2u", "4u"], side_poles):
+            tian_files(folder, f"det_{side}_{load}", frequency,
+                       2000 / ((1 + s / 1e3) * (1 + s / second_pole)))
+
+
+@pytest.mark.parametrize("worst_side", ["p", "n"])
+def test_stability_picks_the_worst_detector_follower_and_load(tmp_path, worst_side):
+    frequency = np.logspace(0, 9, 900)
+    other = "n" if worst_side == "p" else "p"
+    write_stable_loops(tmp_path, frequency, {worst_side: [9e6, 4e6, 1e6, 3e6, 8e6],
+                                             other: [9e6, 8e6, 2e6, 5e6, 7e6]})
     figures = post.stability(tmp_path)
     # T = 2000 * 0.5 with unequal poles: the 1 MHz second pole gives the lowest margin.
     assert figures["detector_pm_deg"] < figures["vga1_cmfb_pm_deg"]
-    assert figures["detector_pm_deg"] == pytest.approx(
-        min(post.loop_margin(tmp_path, f"det_{load}") for load in loads))
-    assert figures["detector_pm_deg"] == pytest.approx(post.loop_margin(tmp_path, "det_1u"))
+    assert figures["detector_pm_deg"] == pytest.approx(post.loop_margin(tmp_path, f"det_{worst_side}_1u"))
+    assert figures[f"detector_{other}_pm_deg"] == pytest.approx(post.loop_margin(tmp_path, f"det_{other}_1u"))
+    assert figures[f"detector_{other}_pm_deg"] > figures["detector_pm_deg"] + 5
 
 
 def test_stability_missing_detector_step_fails(tmp_path):
     frequency = np.logspace(0, 9, 200)
     s = 1j * frequency
-    for name in ["servo", "servo_cm", "vga1_cm", "vga2_cm", "det_0", "det_0.1u"]:
+    for name in ["servo", "servo_cm", "vga1_cm", "vga2_cm", "det_p_0", "det_p_0.3u", "det_p_1u",
+                 "det_p_2u", "det_p_4u", "det_n_0", "det_n_0.3u", "det_n_1u", "det_n_2u"]:
         tian_files(tmp_path, name, frequency, 2000 / ((1 + s / 1e3) * (1 + s / 1e6)))
     with pytest.raises(MeasureError):
         post.stability(tmp_path)

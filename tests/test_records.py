@@ -267,7 +267,8 @@ class FakeModel:
 
 
 def fake_waveform(parameters, times, vin, vc_start=0.0):
-    fake_waveform.last = {"time": times, "vc": np.full_like(times, vc_start), "venv": np.full_like(times, 0.8)}
+    fake_waveform.last = {"time": times, "vc": np.full_like(times, vc_start), "venvp": np.full_like(times, 0.81),
+                          "venvn": np.full_like(times, 0.79)}
     return 2 * vin
 
 
@@ -305,7 +306,8 @@ def synthetic_run(out):
     time = np.arange(0, 40e-6 + 1e-12, 5e-9)
     vout = synthetic_envelope(time) / 2 * np.sin(2 * np.pi * F * time)
     folder = out / records.RUN_FOLDER.format(bench="acquisition")
-    write_wave(folder / "out.txt", time, vout=vout, vc=np.full_like(time, 0.7), venv=np.full_like(time, 0.8))
+    write_wave(folder / "out.txt", time, vout=vout, vc=np.full_like(time, 0.7), venvp=np.full_like(time, 0.81),
+               venvn=np.full_like(time, 0.79))
     (folder / "run.log").write_text("Total analysis time (seconds) = 30\n")
 
 
@@ -315,6 +317,7 @@ def test_acquisition_record_known_answer(tmp_path, monkeypatch):
     synthetic_run(tmp_path)
     record = records.acquisition(tmp_path)
     assert not record.transistor_failure and not record.model_failure
+    assert record.data["venvp"][0] == pytest.approx(0.81) and record.data["venvn"][0] == pytest.approx(0.79)
     up, down = record.steps
     assert up.transistor_us.value == pytest.approx(math.log(20 / 1.5), abs=0.1)
     assert down.transistor_us.value == pytest.approx(2 * math.log(20 / 1.5), abs=0.1)
@@ -340,6 +343,19 @@ def test_acquisition_record_states_a_missed_agreement(tmp_path, monkeypatch):
     assert "- 20.0 to 200.0 mVpp: settled amplitude of the model -0.800 dB from the transistors" in text
 
 
+def test_acquisition_record_with_one_hold_node_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "ACQUISITION_DECK", str(CASES / "two_steps.sp"))
+    monkeypatch.setattr(records, "load_model", lambda out: (FakeModel(), None))
+    time = np.arange(0, 40e-6 + 1e-12, 5e-9)
+    folder = tmp_path / records.RUN_FOLDER.format(bench="acquisition")
+    write_wave(folder / "out.txt", time, vout=0.1 * np.sin(2 * np.pi * F * time), vc=np.full_like(time, 0.7),
+               venv=np.full_like(time, 0.8))
+    (folder / "run.log").write_text("Total analysis time (seconds) = 30\n")
+    record = records.acquisition(tmp_path)
+    assert "venvp" in record.transistor_failure
+    assert all(result.transistor_us.value is None for result in record.steps)
+
+
 def test_acquisition_record_without_a_run_is_written_and_fails(tmp_path):
     markdown = tmp_path / "acquisition.md"
     assert records.main(["records", "acquisition", str(tmp_path), str(markdown)]) == 1
@@ -357,7 +373,7 @@ def test_ofdm_record_known_answer(tmp_path, monkeypatch):
         times, vin = records.ofdm_input(records.OFDM_DECK.format(bench=bench), records.OFDM_RECORD)
         folder = tmp_path / records.RUN_FOLDER.format(bench=bench)
         write_wave(folder / "out.txt", times, vout=4 * vin, vc=np.full_like(times, 0.9),
-                   venv=np.full_like(times, 0.8), ocm=np.full_like(times, 0.75))
+                   venvp=np.full_like(times, 0.81), venvn=np.full_like(times, 0.79), ocm=np.full_like(times, 0.75))
         (folder / "run.log").write_text(f"Total analysis time (seconds) = {400 if bench == 'ofdm_low' else 800}\n")
         (folder / "loadavg.txt").write_text("1.50 1.20 1.00 2/300 999\n")
     runs, speed, failure, _ = records.ofdm(tmp_path)
@@ -367,6 +383,11 @@ def test_ofdm_record_known_answer(tmp_path, monkeypatch):
     assert records.difference_db(low.model.rms, low.transistor.rms) == pytest.approx(-6.0206, abs=1e-3)
     assert records.difference_db(high.model.peak, high.transistor.peak) == pytest.approx(-6.0206, abs=1e-3)
     assert low.transistor.vc_mean == pytest.approx(0.9) and low.model.vc_mean == pytest.approx(0.9)
+    _, _, _, data = records.ofdm(tmp_path)
+    assert data["ofdm_high_transistor_venvp"][0] == pytest.approx(0.81)
+    assert data["ofdm_high_transistor_venvn"][0] == pytest.approx(0.79)
+    assert data["ofdm_low_model_venvp"][0] == pytest.approx(0.81)
+    assert data["ofdm_low_model_venvn"][0] == pytest.approx(0.79)
     assert speed.ngspice_per_us == pytest.approx({"ofdm_low": 5.0, "ofdm_high": 10.0})
     assert speed.ngspice_s == pytest.approx(10000.0)
     text = records.ofdm_markdown(runs, speed, failure, "test", "abc1234")

@@ -1,320 +1,168 @@
-peak_detector: follower phase margin while it charges the hold capacitor
-* The inputs sit at the instant of a positive peak (INP 0.80 V, INN 0.70 V) and, in a second
-* set, both at 0.80 V, where both halves charge. A DC load on VENV sets the charging current
-* in steps from the bleed alone up to the peak charging current after a step up (about 4 uA
-* in det_track). A Tian probe sits between CHG and VENV, and the lowest phase margin over all
-* steps is reported. The stage gain is taken at the bleed, loaded by the charge mirror.
+peak_detector: phase margin of each follower while it charges its hold node
+* The probed output sits at the instant of its positive peak (0.80 V) and the other at 0.70 V
+* or, in a second set, also at 0.80 V. A DC load on the probed hold node sets the charging
+* current in steps from the bleed alone up to the peak charging current after a step up
+* (about 4 uA in det_track). A Tian probe sits between each CHG and hold node pair, and the
+* lowest phase margin over both followers and all steps is reported. The stage gain is taken
+* at the bleed, loaded by the charge mirror.
 
-.param vt=0 it=0 iload=0 vinn=0.70
+* one loop filter input pair, the load on each hold node
+* The gate needs its pair and tail: with the source held at 0.3 V it sits in strong inversion
+* and loads the node with about 0.94 pF instead of 0.34 pF.
+.subckt lf_input GATE REF SUPPLY
+xgate_top SUPPLY GATE gate_mid 0 sg13_lv_nmos w=10u l=6u ng=2
+xgate_bottom gate_mid GATE tail 0 sg13_lv_nmos w=10u l=6u ng=2
+xref_top SUPPLY REF ref_mid 0 sg13_lv_nmos w=10u l=6u ng=2
+xref_bottom ref_mid REF tail 0 sg13_lv_nmos w=10u l=6u ng=2
+itail tail 0 1u
+.ends lf_input
+
+.param vtp=0 itp=0 vtn=0 itn=0 iloadp=0 iloadn=0 vinp=0.80 vinn=0.70
 
 VDD vdd 0 {vdd}
+VLF vlf 0 {vdd}
 VDET vdd vdddet 0
 IB vdd ib 10u
 VREFS vrefs 0 0.8
 RREF vrefs vref 1k
 
 * second VGA output, 2.5 kohm and 2.3 pF per side
-VINP sp 0 0.80
+VINP sp 0 {vinp}
 VINN sn 0 {vinn}
 RSP sp inp 2.5k
 RSN sn inn 2.5k
 CSP inp 0 2.3p
 CSN inn 0 2.3p
 
-XDET inp inn vref venv chg ib vdddet 0 peak_detector
+XDET inp inn vref venvp venvn chgp chgn ib vdddet 0 peak_detector
+XLFP venvp vref vlf lf_input
+XLFN venvn vref vlf lf_input
+XWP venvp 0 cparasitic c=20f
+XWN venvn 0 cparasitic c=20f
 
-* loop filter input on VENV, as in the channel
-IBLF vdd iblf 2u
-XLF venv vref vc vdd 0 iblf vdd 0 loop_filter
-
-* probe and load
-VT venv chg dc 0 ac {vt}
-IT 0 venv dc 0 ac {it}
-ILOAD venv 0 dc {iload}
+* probes and loads
+VTP venvp chgp dc 0 ac {vtp}
+ITP 0 venvp dc 0 ac {itp}
+ILOADP venvp 0 dc {iloadp}
+VTN venvn chgn dc 0 ac {vtn}
+ITN 0 venvn dc 0 ac {itn}
+ILOADN venvn 0 dc {iloadn}
 
 .control
 set num_threads=1
-save v(venv) i(vt) v(xdet.drive_p)
-let pm_min = 1e30
+save v(venvp) v(venvn) i(vtp) i(vtn) v(xdet.drive_p) v(xdet.drive_n)
+
+* steps: other output's level and the DC load on the probed node
+let other = vector(9)
+let load = vector(9)
+let other[0] = 0.70
+let other[1] = 0.70
+let other[2] = 0.70
+let other[3] = 0.70
+let other[4] = 0.70
+let other[5] = 0.70
+let other[6] = 0.70
+let other[7] = 0.80
+let other[8] = 0.80
+let load[0] = 0
+let load[1] = 0.1u
+let load[2] = 0.3u
+let load[3] = 0.7u
+let load[4] = 1.4u
+let load[5] = 2.5u
+let load[6] = 4u
+let load[7] = 0
+let load[8] = 4u
+
+let pm_p = 1e30
+let pm_n = 1e30
 let ugf_max = 0
-
-* low input at 0.70 V, load 0A
-alterparam vinn = 0.70
-alterparam iload = 0
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac1.i(vt)*v(venv) - ac1.v(venv)*i(vt)) + ac1.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 1"
-  quit 1
+let stage_p = 0
+let stage_n = 0
+let side = 0
+while side < 2
+  let k = 0
+  while k < 9
+    let lvl = other[k]
+    let ild = load[k]
+    if side = 0
+      alterparam vinp = 0.80
+      alterparam vinn = $&lvl
+      alterparam iloadp = $&ild
+      alterparam iloadn = 0
+      alterparam vtp = 1
+      alterparam itp = 0
+    else
+      alterparam vinn = 0.80
+      alterparam vinp = $&lvl
+      alterparam iloadn = $&ild
+      alterparam iloadp = 0
+      alterparam vtn = 1
+      alterparam itn = 0
+    end
+    reset
+    ac dec 40 1k 1G
+    set first = $curplot
+    if side = 0
+      alterparam vtp = 0
+      alterparam itp = 1
+    else
+      alterparam vtn = 0
+      alterparam itn = 1
+    end
+    reset
+    ac dec 40 1k 1G
+    if side = 0
+      let tl = -1/(1 - 1/(2*({$first}.i(vtp)*v(venvp) - {$first}.v(venvp)*i(vtp)) + {$first}.v(venvp) + i(vtp)))
+    else
+      let tl = -1/(1 - 1/(2*({$first}.i(vtn)*v(venvn) - {$first}.v(venvn)*i(vtn)) + {$first}.v(venvn) + i(vtn)))
+    end
+    let tl_db = db(tl)
+    let tl_ph = 180/pi*cph(tl)
+    let ugf = 1e30
+    let phase = 1e30
+    meas ac ugf when tl_db=0 fall=1
+    meas ac phase find tl_ph at=ugf
+    if ugf = 1e30 | phase = 1e30
+      echo "loop measure failed at side $&side step $&k"
+      quit 1
+    end
+    let pm = 180 + phase
+    echo "side $&side step $&k: other output $&lvl load $&ild ugf $&ugf pm $&pm"
+    if side = 0
+      let pm_p = min(pm_p, pm)
+      if k = 0
+        let gain = {$first}.v(xdet.drive_p)/{$first}.v(venvp)
+        let stage_p = db(gain[0])
+      end
+    else
+      let pm_n = min(pm_n, pm)
+      if k = 0
+        let gain = {$first}.v(xdet.drive_n)/{$first}.v(venvn)
+        let stage_n = db(gain[0])
+      end
+    end
+    let ugf_max = max(ugf_max, ugf)
+    alterparam vtp = 0
+    alterparam itp = 0
+    alterparam vtn = 0
+    alterparam itn = 0
+    let k = k + 1
+  end
+  let side = side + 1
 end
-let pm = 180 + phase
-echo "step 1: low input 0.70 load 0 ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
 
-* low input at 0.70 V, load 0.1uA
-alterparam vinn = 0.70
-alterparam iload = 0.1u
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac3.i(vt)*v(venv) - ac3.v(venv)*i(vt)) + ac3.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 2"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 2: low input 0.70 load 0.1u ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* low input at 0.70 V, load 0.3uA
-alterparam vinn = 0.70
-alterparam iload = 0.3u
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac5.i(vt)*v(venv) - ac5.v(venv)*i(vt)) + ac5.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 3"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 3: low input 0.70 load 0.3u ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* low input at 0.70 V, load 0.7uA
-alterparam vinn = 0.70
-alterparam iload = 0.7u
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac7.i(vt)*v(venv) - ac7.v(venv)*i(vt)) + ac7.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 4"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 4: low input 0.70 load 0.7u ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* low input at 0.70 V, load 1.4uA
-alterparam vinn = 0.70
-alterparam iload = 1.4u
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac9.i(vt)*v(venv) - ac9.v(venv)*i(vt)) + ac9.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 5"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 5: low input 0.70 load 1.4u ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* low input at 0.70 V, load 2.5uA
-alterparam vinn = 0.70
-alterparam iload = 2.5u
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac11.i(vt)*v(venv) - ac11.v(venv)*i(vt)) + ac11.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 6"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 6: low input 0.70 load 2.5u ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* low input at 0.70 V, load 4uA
-alterparam vinn = 0.70
-alterparam iload = 4u
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac13.i(vt)*v(venv) - ac13.v(venv)*i(vt)) + ac13.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 7"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 7: low input 0.70 load 4u ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* low input at 0.80 V, load 0A
-alterparam vinn = 0.80
-alterparam iload = 0
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac15.i(vt)*v(venv) - ac15.v(venv)*i(vt)) + ac15.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 8"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 8: low input 0.80 load 0 ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* low input at 0.80 V, load 0.7uA
-alterparam vinn = 0.80
-alterparam iload = 0.7u
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac17.i(vt)*v(venv) - ac17.v(venv)*i(vt)) + ac17.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 9"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 9: low input 0.80 load 0.7u ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* low input at 0.80 V, load 4uA
-alterparam vinn = 0.80
-alterparam iload = 4u
-alterparam vt = 1
-alterparam it = 0
-reset
-ac dec 40 1k 1G
-alterparam vt = 0
-alterparam it = 1
-reset
-ac dec 40 1k 1G
-let tl = -1/(1 - 1/(2*(ac19.i(vt)*v(venv) - ac19.v(venv)*i(vt)) + ac19.v(venv) + i(vt)))
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let ugf = 1e30
-let phase = 1e30
-meas ac ugf when tl_db=0 fall=1
-meas ac phase find tl_ph at=ugf
-if ugf = 1e30 | phase = 1e30
-  echo "loop measure failed at step 10"
-  quit 1
-end
-let pm = 180 + phase
-echo "step 10: low input 0.80 load 4u ugf $&ugf pm $&pm"
-let pm_min = min(pm_min, pm)
-let ugf_max = max(ugf_max, ugf)
-
-* gain stage at the bleed current, loaded by the charge mirror
-let stage = db(ac1.v(xdet.drive_p)/ac1.v(venv))
-let detector_stage_db = stage[0]
-let detector_pm_deg = pm_min
-let detector_ugf_mhz = ugf_max/1e6
+let detector_pm_deg = min(pm_p, pm_n)
+let detector_pm_p_deg = pm_p
+let detector_pm_n_deg = pm_n
+let detector_ugf_max_mhz = ugf_max/1e6
+let detector_stage_p_db = stage_p
+let detector_stage_n_db = stage_n
 echo "detector_pm_deg = $&detector_pm_deg"
-echo "detector_ugf_max_mhz = $&detector_ugf_mhz"
-echo "detector_stage_db = $&detector_stage_db"
+echo "detector_pm_p_deg = $&detector_pm_p_deg"
+echo "detector_pm_n_deg = $&detector_pm_n_deg"
+echo "detector_ugf_max_mhz = $&detector_ugf_max_mhz"
+echo "detector_stage_p_db = $&detector_stage_p_db"
+echo "detector_stage_n_db = $&detector_stage_n_db"
 .endc
 .end

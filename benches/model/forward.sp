@@ -29,9 +29,10 @@ vcs vc 0 dc {vdd} ac 0
 xvga1 gp gn m1p m1n vc vcm ib_vga1 cm1 cm1 vdd 0 vga
 xvga2 m1p m1n outp outn vc vcm ib_vga2 cm2 cm2 vdd 0 vga
 
-* detector inputs as load, hold node held at VREF
-vhold venv 0 0.8
-xdet outp outn vref venv venv ib_det vdd 0 peak_detector
+* detector inputs as load, hold nodes held at VREF
+vholdp venvp 0 0.8
+vholdn venvn 0 0.8
+xdet outp outn vref venvp venvn venvp venvn ib_det vdd 0 peak_detector
 
 * pins and wire loads
 cloadp outp 0 2p

@@ -1,8 +1,9 @@
-ravagc model: loop filter output current against VENV less VREF and against VC
-* VC is held at 41 levels from 0 to VDD and the error VENV - VREF is swept at each, finely near the
-* balance and coarsely out to the boost. The table holds Gm, the finite gain, the offset and the
-* boost, with the floor hold's arm node forced low. The hold and its arm node come from the same
-* copy with the arm node forced; loop_filter_step.sp steps the error and runs the AC response.
+ravagc model: loop filter output current against the hold nodes and against VC
+* Both hold-node inputs sit at VREF + error + split and VREF + error - split. VC is held at 41
+* levels from 0 to VDD and the error is swept at each with no split, finely near the balance and
+* coarsely out to the largest error after a step up. At VC = 0.65 V the same copy gives the
+* output capacitance with C_loop, the capacitance of each input, the current with the inputs
+* split by 20 mV about the same mean, and the current over a grid of both inputs.
 
 vsup vdd 0 {vdd}
 vbench bsup 0 {vdd}
@@ -11,20 +12,21 @@ vvref vref_src 0 0.8
 rvref vref_src vref 1k
 xbias ibias vref vcm ib_vga1 ib_vga2 ib_det ib_lf ib_servo vdd 0 bias
 
-verr venv shift 0
+verr mean shift 0
 eshift shift 0 vref 0 1
+vsplitp envp mean dc 0 ac 0
+vsplitn envn mean dc 0 ac 0
 ven en 0 {vdd}
 venb enb 0 0
 vvc vc 0 dc 0.65 ac 1
-xlf venv vref vc en enb ib_lf vdd 0 loop_filter
-varm xlf.arm 0 dc 0 ac 0
+xlf envp envn vref vc en enb ib_lf vdd 0 loop_filter
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vc) v(venv) v(vref) i(vvc) i(varm) v(xlf.arm) @n.xlf.xsink_out_on.nsg13_lv_nmos[ids]
+save v(vc) v(mean) v(vref) v(envp) v(envn) i(vvc) i(vsplitp) i(vsplitn)
 let vmax = @vsup[dc]
 let vstep = vmax / 40
 let vstop = vmax + vstep / 2
@@ -33,13 +35,13 @@ set vstops = "$&vstop"
 
 dc verr -6m 6m 0.25m vvc 0 $vstops $vsteps
 let vc_v = v(vc)
-let error = v(venv) - v(vref)
+let error = v(mean) - v(vref)
 let source = i(vvc)
 wrdata fine.txt vc_v error source
 
-dc verr -150m 150m 5m vvc 0 $vstops $vsteps
+dc verr -200m 300m 5m vvc 0 $vstops $vsteps
 let vc_v = v(vc)
-let error = v(venv) - v(vref)
+let error = v(mean) - v(vref)
 let source = i(vvc)
 wrdata coarse.txt vc_v error source
 
@@ -49,48 +51,33 @@ let cloop = -imag(i(vvc)) / (2 * pi * 100k)
 let vc_v = 0.65
 wrdata cloop.txt vc_v cloop
 
-* sink mirror output against the error, arm node at mid-rail
-alter vvc dc = 0.65
-alter varm dc = 0.6
-dc verr -150m 150m 1m
-let error = v(venv) - v(vref)
-let sink = @n.xlf.xsink_out_on.nsg13_lv_nmos[ids]
-wrdata arm.txt error sink
-
-* arm node's current against the error at 11 arm levels, as its trip point moves with the level
-let astep = vmax / 10
-let astop = vmax + astep / 2
-set asteps = "$&astep"
-set astops = "$&astop"
-dc verr -150m 150m 2m varm 0 $astops $asteps
-let arm_v = v(xlf.arm)
-let error = v(venv) - v(vref)
-let arm_source = i(varm)
-wrdata arm_table.txt arm_v error arm_source
-
-* arm node capacitance
-alter verr dc = 0
+* input capacitance on each hold node, VC held
 alter vvc acmag = 0
-alter varm acmag = 1
-ac lin 1 1meg 1meg
-let carm = -imag(i(varm)) / (2 * pi * 1meg)
-wrdata carm.txt carm
+alter vsplitp acmag = 1
+ac lin 1 200k 200k
+let cin = -imag(i(vsplitp)) / (2 * pi * 200k)
+wrdata input_p.txt cin
+alter vsplitp acmag = 0
+alter vsplitn acmag = 1
+ac lin 1 200k 200k
+let cin = -imag(i(vsplitn)) / (2 * pi * 200k)
+wrdata input_n.txt cin
 
-* floor hold: armed less disarmed against VC, and its gate against the arm node below the floor
-alter varm dc = 0
-dc vvc 0 $vstops $vsteps
-let vc_v = v(vc)
+* the same mean with VENVP 20 mV above VENVN
+alter vsplitp dc = 10m
+alter vsplitn dc = -10m
+dc verr -6m 6m 0.25m
+let split = v(envp) - v(envn)
+let error = v(mean) - v(vref)
 let source = i(vvc)
-wrdata hold_off.txt vc_v source
-alter varm dc = $&vmax
-dc vvc 0 $vstops $vsteps
-let vc_v = v(vc)
+wrdata split.txt split error source
+
+* each hold node's own error over a grid
+alter verr dc = 0
+dc vsplitp -200m 300m 10m vsplitn -200m 300m 10m
+let error_p = v(envp) - v(vref)
+let error_n = v(envn) - v(vref)
 let source = i(vvc)
-wrdata hold_on.txt vc_v source
-alter vvc dc = 0.5
-dc varm 0 $&vmax 10m
-let arm = v(xlf.arm)
-let source = i(vvc)
-wrdata hold_gate.txt arm source
+wrdata pairs.txt error_p error_n source
 .endc
 .end

@@ -23,8 +23,9 @@ xservo aip ain sp sn vcm scm scm ib_servo vdd 0 servo_amp
 vcs vc 0 {vdd}
 xvga1 gp gn m1p m1n vc vcm ib_vga1 cm1 cm1 vdd 0 vga
 xvga2 m1p m1n outp outn vc vcm ib_vga2 cm2 cm2 vdd 0 vga
-vhold venv 0 0.8
-xdet outp outn vref venv venv ib_det vdd 0 peak_detector
+vholdp venvp 0 0.8
+vholdn venvn 0 0.8
+xdet outp outn vref venvp venvn venvp venvn ib_det vdd 0 peak_detector
 cloadp outp 0 2p
 cloadn outn 0 2p
 xwgp gp 0 cparasitic c=20f

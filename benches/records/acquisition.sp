@@ -40,13 +40,14 @@ xdut inp inn outp outn vref ibias test vforce atest vdd 0 channel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.vc) v(xdut.env)
+save v(outp) v(outn) v(xdut.xcore.vc) v(xdut.envp) v(xdut.envn)
 tran 10n 175u 0 10n
 let vout = v(outp) - v(outn)
 let vc = v(xdut.xcore.vc)
-let venv = v(xdut.env)
+let venvp = v(xdut.envp)
+let venvn = v(xdut.envn)
 let ocm = (v(outp) + v(outn)) / 2
-wrdata out.txt vout vc venv ocm
+wrdata out.txt vout vc venvp venvn ocm
 rusage time
 shell cp /proc/loadavg loadavg.txt
 .endc

@@ -27,11 +27,11 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
  INP/INN --Rin--+--> [vga 1] ----> [vga 2] --+-----------------------------> OUTP/OUTN
                 |        ^ VC       ^ VC      |
                 +--Rfb-- [servo_amp + servo_net] <-- integrates OUTP - OUTN
-                                              +--> [peak_detector] --VENV--> [loop_filter] --+-- VC
-                                                                    VREF --^   (off in test)  |
-                                                       VFORCE --[S2]--------------------------+
-                                                       VENV ----[S3]--> ATEST
- IBIAS, VREF --> [bias] --> bias currents, VCM = 0.943 VREF      TEST --> [test_ctrl] --> S2, S3, enable
+                                              +--> [peak_detector] --VENVP/N--> [loop_filter] --+-- VC
+                                                                     VREF --^  (off in test)   |
+                                                       VFORCE --[S2]-----------------------------+
+                                                       VENVP/N -[S3]--> ATEST
+ IBIAS, VREF --> [bias] --> bias currents, VCM = 0.949 VREF      TEST --> [test_ctrl] --> S2, S3, enable
 ```
 
 ## Pins
@@ -46,7 +46,7 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
 | IBIAS | current input | 10 uA sunk into the IP, sets every bias current |
 | TEST | digital input | high selects test mode; a 200 kohm on-chip pull-down selects normal mode when the pin is open |
 | VFORCE | analog input | control voltage in test mode, 0 V to VDD |
-| ATEST | analog output | detector output in test mode, high impedance otherwise |
+| ATEST | analog output | the detector's two hold nodes, joined, in test mode; high impedance otherwise |
 
 ## Operating conditions
 
@@ -56,6 +56,7 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
 | temperature | -40 | 27 | 105 | C |
 | input amplitude, differential, 1 MHz | 20 | | 320 | mVpp |
 | input common mode | 0.72 | 0.75 | 0.78 | V |
+| differential DC offset at the input | | | 5 | mV |
 | source resistance, each input | | 100 | | ohm |
 | VREF, through 1 kohm | | 0.80 | | V |
 | IBIAS | | 10 | | uA |
@@ -65,7 +66,8 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
 Every figure below was simulated at these conditions: tt (1.2 V, 27 C) and the slow and fast
 process corners at -40 and 105 C, with the supply at 1.08 V for slow and 1.32 V for fast and the
 resistors and capacitors at their worst-case (slow) or best-case (fast) extremes. Seeded
-mismatch runs use 30 fixed seeds at tt.
+mismatch runs use 30 fixed seeds: the output offset at tt, and the settling and settled output
+after a step at tt and at ss_cold.
 
 ## Electrical characteristics
 
@@ -162,17 +164,36 @@ input network.
 
 ### AGC loop
 
-The peak detector follows the larger of OUTP and OUTN onto a 1.9 pF hold capacitor through a
-one-way current mirror, closed with a gain stage so that its error stays near 4.5 mV at every
-corner. A bleed current lets the held voltage (VENV) fall at about 20 mV/us, and a fast discharge
-adds about 1 uA while VENV is more than 20 mV above VREF, so the detector follows a step down in
-amplitude. The loop filter is a symmetrical OTA that integrates VENV - VREF onto the 6.3 pF
-C_loop. A boost branch adds slew while the error exceeds 15 mV, and a floor hold keeps VC at 5/6
-of VREF or above after a step up, so the loop does not run far below the span.
+The peak detector has one half-wave follower per output. Each follows its output onto a hold
+node of its own (VENVP for OUTP, VENVN for OUTN, 1.9 pF each) through a one-way current mirror,
+closed with a gain stage, and a bleed of about 39 nA lets each node fall at about 20 mV/us. Each
+node is refreshed once a period, so it droops about 20 mV before its next peak, and the mean of
+the two sits about 9.6 mV under the output peak (the detector error, 8.9 to 10.3 mV over the
+corners). One fast-discharge comparator senses that mean and, while it is more than about 23 mV
+above VREF, pulls each node with about 1 uA, so the detector follows a fall of the output after a
+step up.
 
-The loop settles where VENV equals VREF. Because VENV sits at VCM plus the single-ended peak less
-the detector error, and VCM is 0.943 of VREF from an rppd divider, the regulated amplitude is set
-by a resistor ratio: VREF - VCM + 4.5 mV = 50 mV single-ended, 200 mVpp differential.
+The loop filter integrates the mean of the two nodes less VREF onto the 6.3 pF C_loop. It has two
+NMOS input pairs of equal tails, VENVP against VREF and VENVN against VREF, whose currents are
+summed, so it balances only where VENVP + VENVN = 2 VREF, and a differential output offset, which
+raises one node and lowers the other, leaves the regulated amplitude alone. The tails come from a
+Widlar cell on IBIAS, so the transconductance (about 12 uS at tt) stays within 7% from -40 to
+105 C. Beyond a few millivolts of error a small sense pair adds current to both tails as the
+square of the error, so the output current grows about as the cube of the error from 10 to 50
+mV, up to 3 to 6 uA, with no dead band, latch or feedback path that could run away. Above the span
+the sink's compliance ends at an output floor of 0.46 to 0.56 V, below the point where the gain is
+1 dB above its minimum.
+
+The loop settles where the mean of VENVP and VENVN equals VREF. Because each node sits at VCM plus
+its output's single-ended peak less the detector error, and VCM is 0.949 of VREF from an rppd
+divider, the regulated amplitude is set by a resistor ratio: VREF - VCM + 9.6 mV = 50 mV
+single-ended, 200 mVpp differential.
+
+After a 20 dB step up the output clips, both nodes jump, and the fast discharge and the charge
+mirrors hold their mean 20 to 50 mV above VREF while the loop filter pulls VC down. After a 20 dB
+step down the nodes release at 20 mV/us, the error reaches about -40 mV, and the loop filter raises
+VC. Either step settles within 1.5 dB of 200 mVpp in 2.3 to 6 us over the corners (Electrical
+characteristics).
 
 ### Offset servo
 
@@ -183,21 +204,23 @@ at the output. The 312.5 kHz subcarrier is passed with under 0.6 dB of droop.
 
 ### Start-up
 
-Every bias comes from IBIAS, and no block is self-biased. At power-up C_loop is empty, which is
-minimum gain, and the loop ramps VC up until the output reaches its target. The output is settled
-40 us after a 10 us supply ramp.
+Every bias comes from IBIAS, and no block is self-biased (the loop filter's Widlar cell is fed
+from it). At power-up C_loop is empty, which is minimum gain, and the loop ramps VC up until the
+output reaches its target. The output is settled 40 us after a 10 us supply ramp.
 
 ## Test mode
 
-TEST high opens the AGC loop: the loop filter's tail and output mirrors are switched off, S2
-connects VFORCE to VC, and S3 connects VENV to ATEST. VC then follows VFORCE, so a tester can
-sweep the gain, and ATEST reads the detector's output about 4 mV below the output peak. When TEST
-falls, the loop restarts from the forced VC, with a gain step of 0.25 dB at most.
+TEST high opens the AGC loop: the loop filter's output branches are steered to the rails, S2
+connects VFORCE to VC, and S3 joins both hold nodes to ATEST. VC then follows VFORCE, so a tester
+can sweep the gain, and ATEST reads the joined nodes, a full-wave peak of the outputs about 4 mV
+below the output peak. When TEST falls S2 and S3 open at once, and the loop filter stays parked
+for another 1.0 to 1.8 us, on slow RC ramps inside it, while the two hold nodes settle back to
+their own sawtooth; it then takes over from the forced VC, with a gain step of 0.1 dB at most.
 
-| TEST | S2 (VFORCE to VC) | S3 (VENV to ATEST) | loop filter |
+| TEST | S2 (VFORCE to VC) | S3 (hold nodes to ATEST) | loop filter |
 |---|---|---|---|
 | 0 or open | off | off | running |
-| 1 | on | on | off |
+| 1 | on | on | parked |
 
 The decode (test_ctrl) is written in SystemVerilog, rtl/test_ctrl.sv, and built from the kit's
 standard cells by the kit's OpenROAD flow. The channel simulates the netlist that the flow

@@ -9,19 +9,19 @@ The input is the I path of an OFDM signal: subcarriers -26 to 26 on the 312.5 kH
 | ofdm_low | 10.000 | 2.518 | 11.98 |
 | ofdm_high | 159.998 | 40.290 | 11.98 |
 
-Each transistor run is an 80 us ngspice transient at tt with a 5 ns maximum step (decks benches/records/ofdm_low.sp and ofdm_high.sp, commit 3d27dc2 with uncommitted changes), with the vga extracted from its layout and every other cell from its schematic. The model figures are from ravagc.model's run_waveform on the same samples, with the parameters that the model bench extracted at tt, starting from the transistor run's VC at t = 0 (maximum gain, where the operating point puts it). Output RMS (about the mean) and peak are differential and read over the last 10 whole symbols. The output counts as settled when the mean gain per symbol of the first and second half of that window agree within 0.5 dB. VC is the loop filter's output over the same window. The model agreement limit of 0.5 dB is the specification's, for a sine input, and is shown here for reference only.
+Each transistor run is an 80 us ngspice transient at tt with a 5 ns maximum step (decks benches/records/ofdm_low.sp and ofdm_high.sp, commit fddcba5 with uncommitted changes), with the vga extracted from its layout and every other cell from its schematic. The model figures are from ravagc.model's run_waveform on the same samples, with the parameters that the model bench extracted at tt, starting from the transistor run's VC at t = 0 (maximum gain, where the operating point puts it). Output RMS (about the mean) and peak are differential and read over the last 10 whole symbols. The output counts as settled when the mean gain per symbol of the first and second half of that window agree within 0.5 dB. VC is the loop filter's output over the same window. The model agreement limit of 0.5 dB is the specification's, for a sine input, and is shown here for reference only.
 
 | record | output RMS transistor (mV) | model (mV) | model less transistor (dB) | output peak transistor (mV) | model (mV) | model less transistor (dB) | VC mean transistor (V) | model (V) | VC range transistor (V) | model (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ofdm_low | 51.60 | 51.59 | -0.002 | 191.67 | 191.19 | -0.022 | 1.027 | 1.028 | 1.000 to 1.065 | 0.984 to 1.071 |
-| ofdm_high | 50.98 | 49.59 | -0.241 | 215.06 | 242.09 | **+1.028 MISSED** | 0.753 | 0.743 | 0.722 to 0.791 | 0.667 to 0.795 |
+| ofdm_low | 50.88 | 51.46 | +0.098 | 180.24 | 182.82 | +0.123 | 1.028 | 1.030 | 1.012 to 1.053 | 1.013 to 1.054 |
+| ofdm_high | 51.08 | 51.28 | +0.034 | 198.30 | 209.18 | +0.464 | 0.759 | 0.755 | 0.737 to 0.780 | 0.734 to 0.775 |
 
 ## Speed
 
-The model ran a 1 ms 52-tone record (200001 samples at 5 ns, the ofdm_low level) in 1.259 s of CPU time (1.706 s elapsed), with a load average of 9.66 on the machine's 8 cores when it started. ngspice's own analysis time for each simulated microsecond was 11.345 s in ofdm_low, 11.642 s in ofdm_high, so the slower of the two scales to 11642 s for 1 ms. The model is 9245 times faster (the aim is 1000 times).
+The model ran a 1 ms 52-tone record (200001 samples at 5 ns, the ofdm_low level) in 0.964 s of CPU time (0.964 s elapsed), with a load average of 2.85 on the machine's 8 cores when it started. ngspice's own analysis time for each simulated microsecond was 11.101 s in ofdm_low, 11.873 s in ofdm_high, so the slower of the two scales to 11873 s for 1 ms. The model is 12313 times faster (the aim is 1000 times).
 
-The load average as each transistor run ended was ofdm_low 10.10, ofdm_high 9.72; at most two simulations of these records ran at once.
+The load average as each transistor run ended was ofdm_low 3.52, ofdm_high 2.71; at most two simulations of these records ran at once.
 
 ## Misses and failures
 
-- ofdm_high: output peak of the model +1.03 dB from the transistors, beyond 0.5 dB.
+None.
