@@ -97,10 +97,10 @@ crossed-corners: $(VENV)/ready layout
 	$(RUN_CROSSED) < $(CROSSED_OUT)/channel.txt
 	$(PYTHON) -m ravagc.crossed record $(CROSSED) $(CROSSED_OUT) doc/records/crossed_corners.md
 
-# settling_seeds over the fixed mismatch seeds at the hot corners, failed seeds too; CI judges it
-# at tt and ss_cold. SAMPLES=2 with another MISMATCH_RECORD checks the target quickly.
+# The settling testbench over the fixed mismatch seeds at the corners that CI does not judge
+# (it judges tt and ss_cold), failed seeds too. SAMPLES=2 with another MISMATCH_RECORD checks the target quickly.
 SAMPLES ?= 30
-MISMATCH_CORNERS := ss_hot ff_hot
+MISMATCH_CORNERS := ss_hot ff_hot ff_cold
 MISMATCH_OUT := build/signoff/mismatch
 MISMATCH_RECORD ?= doc/records/mismatch_corners.md
 
@@ -108,9 +108,9 @@ mismatch-records: $(VENV)/ready layout
 	rm -rf $(MISMATCH_OUT)
 	@for corner in $(MISMATCH_CORNERS); do \
 	  mkdir -p $(MISMATCH_OUT)/$$corner; \
-	  $(SIM) settling_seeds --corner $$corner --samples $(SAMPLES) -j $(JOBS) \
-	    --out $(MISMATCH_OUT)/$$corner/settling_seeds > $(MISMATCH_OUT)/$$corner/settling_seeds.log 2>&1; \
-	  echo "settling_seeds at $$corner: exit status $$?"; \
+	  $(SIM) settling --corner $$corner --samples $(SAMPLES) -j $(JOBS) \
+	    --out $(MISMATCH_OUT)/$$corner/settling > $(MISMATCH_OUT)/$$corner/settling.log 2>&1; \
+	  echo "settling at $$corner: exit status $$?"; \
 	done
 	$(PYTHON) -m ravagc.mismatch $(MISMATCH_OUT) $(SAMPLES) $(MISMATCH_RECORD) $(MISMATCH_CORNERS)
 

@@ -30,9 +30,11 @@ XMS3 S1 VC S2 VSS sg13_lv_nmos w=1u l=0.35u
 XMS4 S1 VC S2 VSS sg13_lv_nmos w=6u l=0.13u
 
 * current-source loads
-* 160 uA at gm/Id near 10, still saturated with 0.33 V at ss
-XML1 OUTN PG VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8
-XML2 OUTP PG VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8
+* Their current mismatch is the largest part of the output offset that does not scale with
+* gain. 1 um long for twice the area and a lower gm/Id than at 0.5 um, which halves it; still
+* saturated with 0.33 V at ss (Vdsat 0.27 V at 105 C).
+XML1 OUTN PG VDD VDD sg13_lv_pmos w=64u l=1u ng=8
+XML2 OUTP PG VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 
 * differential load with centre tap
 * 4.2 kohm per side, about 2.6 kohm at the output with the device ro

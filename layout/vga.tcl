@@ -218,13 +218,17 @@ ring psd -24.2 18.1 24.2 32.0
 
 # ---------------------------------------------------------------- loads
 # A is ML1 (OUTN), B is ML2 (OUTP); gates on PG, sources on VDD.
+# 1 um fingers at a 3.56 um slot pitch; the row's ends, rails and ring follow the pitch.
 set load_y 42.0
+set load_l 1.0
+set load_pitch 3.56
+set load_edge [expr {4.5 * $load_pitch + 2.33}]
 set load_pattern {D A B B A A B B A D}
 for {set slot 0} {$slot < 10} {incr slot} {
     set kind [lindex $load_pattern $slot]
-    set x [expr {($slot - 4.5) * 2.56}]
+    set x [expr {($slot - 4.5) * $load_pitch}]
     set name "load_$slot"
-    mos $name sg13_lv_pmos 8 0.5 2 $x $load_y
+    mos $name sg13_lv_pmos 8 $load_l 2 $x $load_y
     if {$kind eq "D"} {
         dummy_short $name
         continue
@@ -235,16 +239,17 @@ for {set slot 0} {$slot < 10} {incr slot} {
     gate $name 0 top
     gate $name 1 top
 }
-rect m1 -13.85 [expr {$load_y - 0.3}] -12.5 [expr {$load_y + 0.3}]
-rect m1 12.5 [expr {$load_y - 0.3}] 13.85 [expr {$load_y + 0.3}]
-hwire m3 [expr {$load_y + 2.8}] -13.85 13.85 0.5
-hwire m3 [expr {$load_y - 1.6}] -10 10 0.5
-hwire m3 [expr {$load_y - 2.8}] -10 10 0.5
-hwire m3 [expr {$load_y + 4.72}] -12 12 0.3
-rect nwell -14.6 35.4 14.6 48.6
-ring nsd -14.2 35.8 14.2 48.2
-stack13 -13.85 [expr {$load_y + 2.8}]
-stack13 13.85 [expr {$load_y + 2.8}]
+set rail_end [expr {3.5 * $load_pitch + 1.5}]
+rect m1 [expr {-$load_edge}] [expr {$load_y - 0.3}] [expr {-$load_edge + 1.35}] [expr {$load_y + 0.3}]
+rect m1 [expr {$load_edge - 1.35}] [expr {$load_y - 0.3}] $load_edge [expr {$load_y + 0.3}]
+hwire m3 [expr {$load_y + 2.8}] [expr {-$load_edge}] $load_edge 0.5
+hwire m3 [expr {$load_y - 1.6}] [expr {-$rail_end}] $rail_end 0.5
+hwire m3 [expr {$load_y - 2.8}] [expr {-$rail_end}] $rail_end 0.5
+hwire m3 [expr {$load_y + 4.72}] [expr {-$rail_end}] $rail_end 0.3
+rect nwell [expr {-$load_edge - 0.75}] 35.4 [expr {$load_edge + 0.75}] 48.6
+ring nsd [expr {-$load_edge - 0.35}] 35.8 [expr {$load_edge + 0.35}] 48.2
+stack13 [expr {-$load_edge}] [expr {$load_y + 2.8}]
+stack13 $load_edge [expr {$load_y + 2.8}]
 
 # ---------------------------------------------------------------- load resistors
 # 16 segments a side in ABBA order: A is RL2 (OUTN to CT), B is RL1 (OUTP to CT).

@@ -19,7 +19,6 @@ from ravagc.waves import MeasureError, read_table
 # (level before, level after) in mVpp
 STEP_SETS = {
     "all": [(20, 200), (200, 20), (32, 320), (320, 32)],
-    "seeds": [(320, 32), (20, 200)],
 }
 RELEASE = 1e-6
 STEP = 4e-6

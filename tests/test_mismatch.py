@@ -21,7 +21,7 @@ def write_bench(out, bench, runs, listed):
 
 
 def write_good(out, level=(0.12, -0.31, 0.4), up=(5.0, 6.1, 7.2), down=(3.0, 4.5, 3.9)):
-    write_bench(out, "settling_seeds",
+    write_bench(out, "settling",
                 {sample: f"level_db = {level[sample]}\nup_us = {up[sample]}\ndown_us = {down[sample]}\n"
                  for sample in range(3)},
                 [("settling_mismatch", f"{CORNER} sample {sample}", down[sample]) for sample in (1, 2)])
@@ -33,7 +33,7 @@ def run(out, tmp_path, samples=2):
 
 def test_known_record(tmp_path):
     out = tmp_path / "out"
-    write_bench(out, "settling_seeds", {
+    write_bench(out, "settling", {
         0: "level_db = 0.05\nup_us = 6.5\ndown_us = 4.25\n",
         1: "level_db = 1.2\nup_us = 5.0\ndown_us = 3.0\n",
         2: "measurement failed: output still moving by +0.31 dB at 16.0 us\n",
@@ -55,8 +55,8 @@ def test_known_record(tmp_path):
     ]) in text
     assert "- level_db: -0.400 to +1.200 dB over 2 seeds; outside -1 to +1 dB: 1 (seeds 1); failed: 2 (seeds 2, 4)." in text
     assert "- up_us: 5.000 to 10.0004 us over 2 seeds; outside at most 10 us: 1 (seeds 3); failed: 2 (seeds 2, 4)." in text
-    assert "- settling_seeds seed 2: did not settle (output still moving by +0.31 dB at 16.0 us)." in text
-    assert "- settling_seeds seed 4: simulation failed (doAnalyses: TRAN:  Timestep too small; time = 3.1e-05)." in text
+    assert "- settling seed 2: did not settle (output still moving by +0.31 dB at 16.0 us)." in text
+    assert "- settling seed 4: simulation failed (doAnalyses: TRAN:  Timestep too small; time = 3.1e-05)." in text
 
 
 @pytest.mark.parametrize("level", [(0.1, -0.6, 0.3), (0.1, 0.3, -0.6)])
@@ -70,12 +70,12 @@ def test_spread_in_either_order(tmp_path, level):
 def test_missing_seed_folder_is_listed(tmp_path):
     write_good(tmp_path / "out")
     assert run(tmp_path / "out", tmp_path, samples=3) == 0
-    assert "- settling_seeds seed 3: not run." in (tmp_path / "record.md").read_text()
+    assert "- settling seed 3: not run." in (tmp_path / "record.md").read_text()
 
 
 def test_missing_values_file_fails(tmp_path):
     write_good(tmp_path / "out")
-    (tmp_path / "out" / CORNER / "settling_seeds" / "spec" / "values.csv").unlink()
+    (tmp_path / "out" / CORNER / "settling" / "spec" / "values.csv").unlink()
     assert run(tmp_path / "out", tmp_path) == 1
     assert not (tmp_path / "record.md").exists()
 
@@ -89,7 +89,7 @@ def test_missing_values_file_fails(tmp_path):
 ])
 def test_garbled_or_disagreeing_values_file_fails(tmp_path, content):
     write_good(tmp_path / "out")
-    (tmp_path / "out" / CORNER / "settling_seeds" / "spec" / "values.csv").write_text(content)
+    (tmp_path / "out" / CORNER / "settling" / "spec" / "values.csv").write_text(content)
     assert run(tmp_path / "out", tmp_path) == 1
 
 

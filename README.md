@@ -328,152 +328,214 @@ planted twice, once for the transistor gain sweep and once for the model's gain 
 
 ## Model
 
-ravagc/model.py is a behavioural model of the closed channel for the records that are too long
-for transistors (acquisition sweeps, a 52-tone input). It is written block by block, and every
+ravagc/model.py is a behavioural model of the closed channel for the records that are too long for
+transistors (the acquisition sweep and the 52-tone input). It is written block by block, and every
 parameter comes from a block testbench at the corner being judged. The model command bench
-(`python3 -m ravagc.model_bench`) runs the five decks of benches/model through signoff's header
-and cells, so the vga is its extracted netlist, writes the parameters to model_parameters.json in
-its run folder, and then runs the regulation staircase on transistors at the same corner.
+(`python3 -m ravagc.model_bench`) runs the six decks of benches/model through signoff's header and
+cells, so in a run with the vga extracted the model's vga cells are the extraction too. It writes
+the parameters to model_parameters.json in its run folder and loads them back from that file, as
+the long records do, before it computes any figure from them.
+
+agreement_db compares the model's settled output with transistor runs that start from a settled
+servo. For each of 20, 80 and 320 mVpp the bench runs benches/settling_step.sp with the input held
+at that level. Its operating point is taken in test mode with VC forced to the value that gives
+that level 200 mVpp in the DC gain table of benches/search/gain_table.sp, so the servo has nulled
+the offset at that gain, and TEST falls 1 us into the run. The transistors' level is read over the
+three cycles before 12 us. The model's level is `settle` at the same input, and agreement_db is the
+largest of the three differences in dB (the specification's limit is 0.5 dB). The bench also prints
+the model's gain curve and slope ratio, the loop filter's DC gain over VC, the fits below, the
+model's AGC loop and its speed. The model_curve testbench (`python3 -m ravagc.model_bench curve`)
+runs only forward.sp and servo.sp and prints the slope ratio of the gain curve built from them.
 
 | block | testbench | what the model takes from it |
 |---|---|---|
-| input network, vga cells | forward.sp | each cell's DC gain at 41 VC levels in the channel's loads, the cascade's -3 dB point at VC = VDD, the large-signal DC transfer at 7 VC levels (compression, and the output limit at VC = VDD), the output common mode, the shunt gates' capacitance on VC |
-| servo | servo.sp | R_int, C_int, the servo weight k and the input loss of servo_net, the output offset with the servo closed, and the input noise from .noise at maximum gain |
-| peak detector | detector.sp | charging current against the input's overdrive above VENV, bleed and fast discharge against VENV, the hold capacitance, and e, VREF and VCM from a 200 mVpp sine behind the second vga's output impedance |
-| loop filter | loop_filter.sp | output current against VENV - VREF (0.25 mV steps within 6 mV, 5 mV steps out to 150 mV) at 41 VC levels with the floor hold's arm node forced low, which holds Gm, the finite gain, the offset and the boost; the output capacitance with C_loop; the sink mirror's output against the error, the arm node's current against the error at 11 arm node voltages, the arm node's capacitance, the armed hold's current against VC and its share against the arm node's voltage |
-| loop filter | loop_filter_step.sp | with VC held at 0.65 V, the output current's AC response to the error from 1 kHz to 100 MHz, and the sink mirror's output while the error is stepped, for the dynamics below |
+| input network, vga cells | forward.sp | both cells in the channel's input network and loads (100 ohm source, servo_net with the op-amp nodes held, the detector's inputs, 2 pF pins, wire loads), servo open: each cell's DC gain at 41 VC levels from 0 to VDD, the output common mode less VCM, the shunt gates' capacitance on VC at 0.3 to 1.0 V, the cascade's -3 dB point at VC = VDD, and the DC transfer for -0.3 to +0.3 V of input at 7 VC levels (the compression, and the output limit) |
+| servo | servo.sp | the output offset with the servo closed at VC = VDD, R_int, C_int, the servo weight k at the first vga's gates and the input network's loss at 1.25 kHz from three copies of servo_net, and the input noise at 1 MHz from .noise at maximum gain |
+| peak detector | detector.sp | with both hold nodes forced, each half's charging current against its input's overdrive above its own node (-20 to +60 mV in 0.25 mV steps), the current drawn from each node (bleed and fast discharge) over a grid of both nodes from 0.70 to 1.10 V in 5 mV steps, and each node's own capacitance |
+| peak detector | detector_track.sp | VREF, VCM, the single-ended peak and the error e of the hold nodes' mean under it, with the detector following a 200 mVpp sine on VCM through 2.5 kohm and 2.3 pF a side, the loop filter on its nodes and VC held at 0.75 V, read over the last three cycles of a 10 us run, which fails if either node has moved by more than 0.2 mV since the three cycles before |
+| loop filter | loop_filter.sp | the current into VC against the mean error at 41 VC levels (-6 to +6 mV in 0.25 mV steps, -200 to +300 mV in 5 mV steps), and at VC = 0.65 V the current over a grid of both nodes' own errors (-200 to +300 mV in 10 mV steps), the output capacitance with C_loop, each input's capacitance (added to its hold node with 20 fF of wire), and the balance with VENVP 20 mV above VENVN |
+| loop filter | loop_filter_step.sp | both inputs tied and VC held at 0.65 V: the current's AC response to the error from 1 kHz to 100 MHz at zero error, and a transient with the error at +250 mV for 3 us, +100 mV for 0.3 us, +30 mV for 1 us and -40 mV for 2 us, each followed by a rest at zero |
 
-The loop settles where the loop filter's current is zero. VENV then sits at VREF plus the loop
-filter's balance error at that VC, and also at VCM plus the output common-mode offset plus the
-single-ended peak less e, so the settled output is 4 (VREF - VCM + e + balance error - common-mode
-offset) in Vpp. For example at tt we have VREF - VCM = 45.81 mV, e = 4.26 mV, a common-mode offset
-of 0.03 mV, and a balance error from +0.07 mV at 320 mVpp (VC = 0.68 V) to -0.07 mV at 20 mVpp
-(VC = 0.93 V). The detector's DC charging law is shifted
-so that the model reproduces the measured e at 200 mVpp: once averaged over a half period for the
-envelope model, and once acting on the instantaneous output for the waveform model. The servo is
-an integrator whose high-pass corner is A k /(2 pi R_int C_int) for the cells' gain A.
+The loop settles where the loop filter's current is zero. The model reads that current as a
+function of VC and of one effective mean error e_m (below), which is (VENVP + VENVN)/2 - VREF
+whenever the two nodes are level. The loop therefore balances where e_m equals the loop filter's
+balance error b(VC), its offset and finite-gain term at that VC. Each node sits at VCM plus the
+output common-mode offset dCM, plus or minus half the output offset, plus its output's single-ended
+peak A, less the detector's error on that node. The output offset cancels in the mean, so the
+settled output is
 
-The steps are set by the loop filter's slow internal nodes, which the DC table cannot hold. After a
-step up the hold node charges to the clipped peak, the down boost and the sink mirror pull VC
-down, and the sink mirror then keeps sinking three times its tail current for about half a
-microsecond. Its output gate (sink_in) is charged by the mirrored current, which the input pair's
-tail limits, while the input diode's gate (sink_gate) can only follow through the zero device,
-which saturates. In a stepped testbench with these nodes saved (tt, VC held at 0.7 V) sink_in
-rises 200 mV in 0.45 us while sink_gate moves 24 mV. VC undershoots the span until the floor
-hold, armed through its arm capacitor, brings it back, and the climb from there at the bare OTA
-rate sets the settling time. In small signals the same nodes are fast: the AC run of the loop
-filter peaks at 630 kHz with +2.1 dB and lags by 4 deg at 200 kHz (tt). The model therefore carries, besides VC and VENV:
+    Vout (Vpp) = 4 A = 4 (VREF - VCM + e + b(VC) - dCM)
 
-| state | equation | parameters (tt) |
-|---|---|---|
-| error seen by every branch | first-order lag of VENV - VREF | input_time 236 ns |
-| current mirrored into the sink mirror | first-order lag of its DC value at the lagged error, slewing at most at mirror_slew | mirror_time 50 ns, mirror_slew 0.61 uA/us |
-| sink mirror gates | w, the gate difference over the slope voltage, charges with the mirrored current less the diode's over sink_charge and loses the zero device's current z over sink_lead_time; the logarithm of the diode's current moves at z / sink_lag_time; z = sink_knee tanh(w / sink_knee); w stops at sink_swing; the output is the diode's current times exp(w) | sink_charge 4.8 fC, sink_lead_time 20 ns, sink_lag_time 0.75 us, sink_knee 0.38, sink_swing 1.21 |
-| arm node | integrates the arm comparator's current, read against the error and the arm node's own voltage, on its capacitance, between 0 and VDD | arm_capacitance 58 fF |
+with e the mean of the two nodes' errors. At tt the model bench printed VREF - VCM = 42.17 mV and e
+= 7.861 mV at a 50 mV peak, and the parameters hold dCM = 0.026 mV. Solved again with the committed
+model on that run's tt parameters, b is -0.26 mV at 20 mVpp (VC = 0.927 V) and +0.055 mV at 320
+mVpp (VC = 0.672 V), and `settle` gives -0.046 and +0.011 dB re 200 mVpp there. `settle_vc` finds
+VC by halving, because near the output floor the current is zero over a range of VC. A falling VC
+stops at the top of that range, and that is the value returned.
 
-The loop filter's current is its DC table at the lagged error (measured with the arm node held
-low), plus the sink mirror's excess over its DC value, plus the armed hold's current at VC times
-the arm node's share. The five small-signal parameters (input_time, mirror_time, sink_charge,
-sink_lead_time, sink_lag_time) are fitted on a grid to the AC run in loop_filter_step.sp, from
-20 kHz to 5 MHz, through the model's own linearized current (`loop_filter_response`). With these
-held, the three large-signal ones (mirror_slew, sink_knee, sink_swing) are fitted to the sink
-mirror's output in the same deck's transient, whose error rises to 200 mV for 0.4 us, then to
-100 mV for 0.2 us and to 30 mV for 1 us. They leave the small-signal response alone, so the
-model keeps the AC run's poles and still overshoots after a large step. The arm comparator's
-trip point rises with the arm node's voltage (at ss_cold from 4 mV of error at 0.2 V to 22 mV at
-1.0 V), so its current is a table over both.
+The cells' gain at the carrier is
 
-The cells' output follows their DC transfer at the held VC, interpolated between the 7 levels, so
-they compress before the limit. The envelope model applies this to the input peak, and the
-waveform model to the instantaneous input on a 2.5 mV grid of VC.
+    G(VC) = L A1(VC) A2(VC) / sqrt(1 + (f/fp)^2) * f / sqrt(f^2 + fc^2)
+
+with L the input network's loss, A1 and A2 the cells' DC gains interpolated in the 41-level table,
+fp the cascade's -3 dB point and fc the servo corner. The output is the input times G times the
+compression, which is the DC transfer over its own small-signal slope at the input's peak,
+interpolated between the 7 VC rows, and it stops at twice the output limit. In `run_waveform` the
+cells follow that compressed and clipped target through the single pole fp, with the compression
+row read on a 2.5 mV grid of VC.
+
+Each hold node x (VENVP on OUTP, VENVN on OUTN) follows
+
+    C_x dV_x/dt = I_charge,x(v_x - V_x - s) - I_release,x(VENVP, VENVN)
+
+where v_x is its output, C_x the detector's own capacitance plus the loop filter's input and 20 fF
+of wire, and I_charge,x the charging table of its half. The charging table has the bleed at the
+same level taken off, and anything under 1% of the bleed is set to zero, so charging starts at a
+definite onset. I_release,x is the table of the current drawn from the node, bilinear in both
+nodes. It holds the bleed and the fast discharge, which senses the mean of the two nodes and pulls
+both alike. Where no grid cell around the two levels shows a current that depends on the other
+node, the node's row at the other node's lowest level is read instead (at tt while VENVP + VENVN is
+under 1.62 V, or both nodes under 0.815 V). s is a charge shift that makes the detector reproduce
+the measured e at 200 mVpp, and there are two of them. `settle` averages the charge over a period
+of the sine, (1/2) mean of I_charge(h - A (1 - sin) - s_average) over the half period, with h the
+output's peak less the node, and solves both nodes tied together first, then each in turn.
+`run_envelope` and `run_waveform` step both nodes on the instantaneous outputs with s_stepped,
+linearly implicit in the node, and end a charging step where the charging turns off. `run_envelope`
+steps every 10 ns. `run_waveform` steps at every input step, split into steps of 10 ns or less,
+while an output is near its node's charging onset, and otherwise applies the release alone every 20
+ns while the fast discharge is idle. At tt s_average = 4.32 mV and s_stepped = 0.34 mV (read from
+model_parameters.json).
+
+The loop filter's DC current comes from two tables. The mean table T gives the current at 41 VC
+levels against the mean error. The pair table, at VC = 0.65 V over both nodes' own errors, is
+mapped through T's row at 0.65 V to the mean error that draws the same current, and that map is the
+pair law P:
+
+    e_m = P(VENVP - VREF, VENVN - VREF),    I_table = T(e_m, VC)
+
+both bilinear. The pair law matters after a step up, when each node is refreshed at its own peak
+and pulled down between peaks by the fast discharge, so each pair saturates on its own node and the
+two deliver less than their mean would. The squarer boost is represented by a fast limit I_fast
+with a lag on the boost. The quiescent tails carry I_table up to I_fast, and beyond it the boost
+follows max(|I_table|/I_fast - 1, 0) through a first-order lag tau_adapt. The current into the
+small-signal shape is x = clip(I_table, -I_fast, I_fast) (1 + boost), which equals I_table once the
+boost has settled, and small signals never reach the limit. The current into VC is
+
+    i_VC = H(s) x,    H(s) = (1 + s n1 + s^2 n2) / (1 + 2 zeta s/w0 + (s/w0)^2)
+
+with the shape's states advanced exactly for x held over each step. VC integrates i_VC on C_loop
+(measured with the loop filter's output), the gates' capacitance at VC and 100 fF of wire, between
+0 and VDD, every 100 ns on each node's mean over the interval. `loop_filter_response` is the
+small-signal form, dT/de at zero error times H(j 2 pi f).
+
+n1, n2, w0 and zeta are fitted to the AC run of loop_filter_step.sp from 20 kHz to 5 MHz over its 1
+kHz value. The complex logarithm of model over transistors is minimised on a grid of n1, w0 and
+zeta with n2 = 0, and the best point is refined by Levenberg-Marquardt steps in all four.
+lf_ac_fit_rms is the RMS of that logarithm over the fitted points. With the shape held, I_fast and
+tau_adapt are picked on a grid (no limit, or 15 limits from 0.2 to 5 uA with 12 lags from 50 ns to
+10 us) for the least mean-square difference from the current of the same deck's transient. The
+fitted n2 is negative at every corner, so the numerator has one zero in each half plane (at tt 2.22
+MHz in the left and 4.52 MHz in the right) and H tends to w0^2 n2 (-0.30 at tt) above the fitted
+band.
+
+The servo is an integrator whose high-pass corner is fc = A k / (2 pi R_int C_int) for the cells'
+gain A. `settle` and `run_envelope` carry it as the high pass in G. In `run_waveform` the servo
+integrates the output less the output offset at 1/(R_int C_int), and k times that is added at the
+first vga's gates.
+
+The fitted and measured parameters below are the model bench's prints in the whole sign-off run of
+commit cf925a1 (vga extracted, other cells as schematics), from each corner's command.log. hold is
+the mean of the two hold nodes' capacitances, and VREF - VCM is printed as setpoint_mv.
+
+| corner | n1 (ns) | n2 (ns^2) | w0/2 pi (kHz) | zeta | I_fast (uA) | tau_adapt (us) | hold (pF) | e (mV) | VREF - VCM (mV) | VCM (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 36.54 | -2525 | 1747.3 | 0.4621 | 0.3986 | 0.2121 | 2.022 | 7.861 | 42.17 | 0.7558 |
+| ss_cold | 50.99 | -3257 | 1578.4 | 0.4606 | 0.2 | 0.3433 | 2.132 | 7.431 | 42.18 | 0.7560 |
+| ss_hot | 17.73 | -2203 | 1641.6 | 0.4336 | 0.2 | 0.1310 | 2.195 | 7.266 | 42.18 | 0.7560 |
+| ff_cold | 39.78 | -2207 | 1934.4 | 0.4913 | 0.2 | 0.2121 | 1.860 | 8.828 | 42.16 | 0.7556 |
+| ff_hot | 57.50 | -2461 | 1441.9 | 0.5501 | 0.5017 | 0.0809 | 1.929 | 7.403 | 42.16 | 0.7556 |
+
+At ss_cold, ss_hot and ff_cold I_fast is the lowest value of its grid. The other tt values in
+model_parameters.json are VREF = 0.7980 V, R_int = 696.6 kohm, C_int = 5.003 pF, k = 0.0521, C_loop
+with the loop filter's output 6.391 pF, the cascade's -3 dB point 18.54 MHz and the output limit
+0.793 V differential peak. On the stepped record at tt the model's current is 0.204 uA RMS from the
+transistors' (lf_step_rms_ua), its largest sinking current 3.40 uA against 3.70 uA, and the charge
+into VC after each of the four steps 0.98, 1.03, 1.21 and 1.15 times the transistors'. With the
+nodes 20 mV apart the transistors' balance at 0.65 V lies -0.010 mV from the mean table's
+(lf_split_shift_mv).
 
 | function | returns |
 |---|---|
-| `Parameters.load(path)`, `Parameters.save(path)` | the parameters as JSON; a missing, garbled or incomplete file raises ParameterError |
-| `settle(parameters, input_vpp)` | settled differential output in Vpp for a steady 1 MHz input |
-| `run_envelope(parameters, times, input_vpp)` | output Vpp at each time for a 1 MHz input whose Vpp is held from each sample to the next, stepped at 50 ns from the state settled on the first level |
-| `run_waveform(parameters, times, vin)` | differential output for any sampled differential input, from VC = 0 unless vc_start is given; 0.4 to 0.9 s for a 1 ms record at 20 ns steps |
-| `loop_filter_response(parameters, frequency, vc)` | the loop filter's small-signal current into VC per volt of error, complex, at zero error |
-| `MODE_TABLE` | the test-mode decode of ravagc/modes.py; `test=1, vforce=V` opens the loop in both run functions, and ATEST is VENV |
+| `Parameters.load(path)` | the parameters of a model_parameters.json; a missing or garbled file, a missing or unknown field, or a value that is not finite or a table that does not fit raises ParameterError |
+| `Parameters.save(path)` | nothing; checks the values as `load` does and writes them as JSON |
+| `settle(parameters, input_vpp)` | settled differential output in Vpp for a steady 1 MHz input of input_vpp |
+| `settle_vc(parameters, input_vpp)` | the VC where the loop filter's current is zero for that input; ValueError unless input_vpp is positive |
+| `settled_nodes(parameters, peak, shift=None)` | mean VENVP and VENVN for a steady sine of single-ended peak `peak` |
+| `run_envelope(parameters, times, input_vpp, vc_start=None, nodes_start=None, test=OPEN_PIN_LEVEL, vforce=0.0)` | output Vpp at each of times for a 1 MHz input whose Vpp is held from each sample to the next, the detector stepped every 10 ns and the loop filter every 100 ns, from the state settled on the first level unless vc_start or nodes_start (VENVP, VENVN) are given; the time, VC, VENVP, VENVN and ATEST traces are in `run_envelope.last` |
+| `run_waveform(parameters, times, vin, vc_start=0.0, nodes_start=None, noise_seed=None, test=OPEN_PIN_LEVEL, vforce=0.0)` | differential output at each of times for any sampled differential input, from VC = 0 and both nodes at VCM unless vc_start and nodes_start are given; with noise_seed, white input noise of the .noise density; the same traces in `run_waveform.last` |
+| `channel_gain(parameters, vc, frequency=CARRIER)` | pin-to-pin gain G in V/V |
+| `gain_curve(parameters, points=41)` | VC from 0 to VDD and the gain in dB at 1 MHz at each |
+| `slope_ratio(vc, gain_db)` | largest over smallest d(ln G)/dVC inside the regulated span; ParameterError if the curve does not cover the span, has fewer than three steps inside it or falls inside it |
+| `servo_corner(parameters, cascade_gain)` | fc in Hz for a cells' gain A |
+| `loop_filter_current(parameters, error, vc)` | DC current sourced into VC in A for a mean error, from the mean table |
+| `loop_filter_balance(parameters, vc)` | the mean error where that current falls through zero, the crossing nearest zero error; ParameterError where there is none |
+| `loop_filter_gain_db(parameters, vc, step=None)` | DC gain in dB, from the balance error's slope against VC over VC +- VDD/40 |
+| `loop_filter_response(parameters, frequency, vc, dynamics=None)` | the small-signal current into VC per volt of mean error at zero error, complex |
+| `LoopFilter(parameters, error, vc)` | the loop filter's dynamic state as above; `advance(error, vc, dt)` moves it on and `current()` returns the current into VC |
+| `MODE_TABLE`, `controls(test)` | the test-mode decode of ravagc/modes.py (an open TEST pin is OPEN_PIN_LEVEL, 0); test=1 with vforce in either run function holds VC at vforce, stops the loop filter and joins the hold nodes, whose level is ATEST |
 
-The figures below are from `signoff sim signoff/ravagc.toml model --corner C --samples 0` at each
-corner on commit 36076bd, with the vga simulated from its extraction and every other cell from its
-schematic. agreement_db is the largest difference over the five levels of the regulation staircase
-between the model and the transistors (the specification's limit is 0.5 dB), and slope_ratio is
-from the model's gain curve. The loop filter's DC gain is read from the balance error's slope
-against VC in the loop filter table, at the table's levels from 0.35 to 1.0 V. The CPU time is the
-whole bench, block testbenches and staircase included, with two corners running at once and other
-simulations on the machine, and the 1 ms figure is run_waveform on the bench's parameters in the
-same run (0.37 to 0.51 s for tt's parameters on a quieter machine).
+The records call `Parameters.load`, `run_envelope` (acquisition) and `run_waveform` (the 52-tone
+records, from the transistor run's VC at t = 0). The bench also uses `average_shift` and
+`stepped_shift`, which fit the two charge shifts. On one thread, with other simulations loading all
+eight cores, `run_waveform` took 0.505 and 0.523 s of CPU time for 1 ms of an 80 mVpp sine at 20 ns
+steps on that run's tt parameters, and 0.32 to 0.60 s on the other corners'. Inside the sign-off
+run, with the corners running at once, the bench timed the same record at 0.49 to 1.32 s
+(model_1ms_s) and 1 ms of the 52-tone input at 0.82 to 2.09 s (model_ofdm_1ms_s), and the whole
+bench took 187 to 239 s of CPU time a corner, 166 to 221 s of it in ngspice.
 
-| corner | agreement_db | slope_ratio | loop filter DC gain, lowest (at VC) | at 0.5 / 0.65 / 0.8 / 0.95 V (dB) | e (mV) | servo corner at VC = VDD (kHz) | input noise (nV/rtHz) | CPU (s) | 1 ms record (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.024 | 1.391 | 56.5 (0.99 V) | 69.8 / 67.3 / 66.0 / 59.5 | 4.26 | 85 | 10.1 | 209 | 0.86 |
-| ss_cold | 0.023 | 1.398 | 25.5 (1.00 V) | 78.9 / 64.5 / 61.2 / 47.0 | 4.31 | 65 | 9.5 | 221 | 0.77 |
-| ss_hot | 0.043 | 1.607 | 13.0 (1.00 V) | 64.0 / 61.7 / 58.5 / 28.6 | 4.53 | 46 | 14.4 | 185 | 0.48 |
-| ff_cold | 0.023 | 1.320 | 64.4 (0.99 V) | 80.4 / 71.1 / 69.6 / 66.0 | 4.28 | 117 | 7.8 | 225 | 0.52 |
-| ff_hot | 0.062 | 1.442 | 57.8 (0.36 V) | 59.6 / 61.0 / 61.6 / 61.5 | 4.04 | 90 | 11.4 | 176 | 0.94 |
+The figures below are the model bench's prints in the whole sign-off run of commit cf925a1 (vga
+extracted, other cells as schematics). agreement_db is the model against the transistors as above,
+and every other column is from the model. slope_ratio is the model bench's own print, from the same
+gain curve on the full parameters. The model_curve testbench's output of that run was not read. The
+loop filter's DC gain is `loop_filter_gain_db` at the table's levels from 0.35 to 1.0 V where it
+can be taken, interpolated to 0.65, 0.80 and 0.95 V. "lowest level" is lf_balance_lowest_vc, the
+lowest of those levels, where the bench found a zero crossing at both neighbours. e is
+detector_error_mv, the servo corner is at VC = VDD, the input noise is from .noise at 1 MHz and
+maximum gain, and the AGC phase margin and crossover are the model's, from `run_waveform` from a
+settled start with the agc_loop testbench's five-tone amplitude modulation (50 to 300 kHz, 40 us
+record) at the fastest point of its gain curve. lf_ac_fit_rms is the loop filter's shape fit above.
 
-The loop filter's gain falls below the plan's 50 dB near VC = 1.0 V at the 1.08 V corners, as
-recorded in Design failures (Loop filter). With the planted shunt fault applied to a copy and the
-layout rebuilt, the model's slope ratio at tt read 2.60 (limit 2) and agreement_db 0.039 dB on
-commit 3515e04.
+| corner | agreement_db | slope_ratio | loop filter DC gain at 0.65 / 0.80 / 0.95 V (dB) | lowest level (V) | e (mV) | servo corner (kHz) | input noise (nV/rtHz) | AGC phase margin (deg) | AGC crossover (kHz) | lf_ac_fit_rms |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.02008 | 1.4095 | 61.27 / 58.60 / 53.92 | 0.450 | 7.861 | 85.24 | 10.10 | 64.38 | 130.77 | 0.0833 |
+| ss_cold | 0.008964 | 1.4145 | 60.89 / 56.39 / 45.34 | 0.540 | 7.431 | 64.43 | 9.456 | 68.51 | 110.31 | 0.0980 |
+| ss_hot | 0.03131 | 1.6287 | 58.38 / 53.96 / 26.62 | 0.540 | 7.266 | 45.63 | 14.38 | 71.18 | 94.70 | 0.1103 |
+| ff_cold | 0.03010 | 1.3418 | 62.91 / 60.74 / 57.82 | 0.396 | 8.828 | 116.69 | 7.783 | 56.40 | 173.40 | 0.0602 |
+| ff_hot | 0.06125 | 1.4242 | 54.74 / 54.69 / 54.06 | 0.429 | 7.403 | 89.56 | 11.36 | 57.90 | 150.96 | 0.0480 |
 
-The loop filter's small-signal current is compared with the AC run in each bench's own
-loop_filter_step.sp, as the model's linearized current at VC = 0.65 V, both over their
-low-frequency values. The model before is the one of commit ff2452d, read at tt the same way.
+Below the output floor the loop filter's current never balances near zero error, because the floor
+device has ended the sink's compliance, and there the output floor holds VC. The lowest level is
+not the floor. At tt, ss_cold, ff_cold and ff_hot the current at the lowest levels crosses zero
+only 135 to 296 mV of error from zero, where the sink is off, so the gains printed there are no DC
+gains. lf_gain_min_db reads -14.76 to -8.43 dB at 0.462 to 0.540 V at those corners, and
+lf_gain_050_db is no gain at 0.5 V either. At tt, ff_cold and ff_hot it is interpolated from those
+levels, and at ss_cold and ss_hot, whose lowest level is 0.540 V, it is the value there, because
+the interpolation holds its end value. At ss_hot lf_gain_min_db is 10.46 dB at 0.999 V, near the
+top of VC. Read with `loop_filter_balance` on each corner's model_parameters.json of the same run,
+the balance lies within 10 mV of zero from 0.540 V (tt), 0.567 V (ss_cold), 0.513 V (ss_hot), 0.528
+V (ff_cold) and 0.495 V (ff_hot) up to 0.05 to 0.10 V under VDD, and `settle_vc` with 640 mVpp at
+the input stops VC on the floor at 0.523, 0.568, 0.507, 0.526 and 0.464 V. At the 1.08 V corners
+the gain falls under the 50 dB of ravagc architecture, section Budgets, towards the top of VC
+(45.34 dB at 0.95 V at ss_cold and 26.62 dB at ss_hot), as recorded in Design failures, section
+Acquisition over mismatch, Loop filter.
 
-| corner | peak, transistors (kHz, dB) | peak, model | phase at 200 kHz, transistors / model (deg) | at 1 MHz, transistors / model (dB, deg) | rms error 20 kHz to 5 MHz |
-|---|---|---|---|---|---|
-| tt | 631, +2.1 | 501, +1.6 | -3.7 / -4.2 | +0.7, -62 / -0.1, -59 | 9% |
-| ss_cold | 794, +3.8 | 794, +3.4 | +0.5 / +1.3 | +3.2, -56 / +3.2, -50 | 8% |
-| ss_hot | 398, +2.2 | 398, +2.0 | -5.4 / -4.8 | -1.8, -73 / -1.1, -67 | 9% |
-| ff_cold | 794, +2.4 | 631, +2.4 | -2.7 / -0.4 | +2.3, -47 / +1.8, -49 | 8% |
-| ff_hot | 398, +1.0 | 316, +1.5 | -8.5 / -7.6 | -2.0, -66 / -2.3, -66 | 10% |
+The step responses are compared with the transistors in the acquisition record
+(doc/records/acquisition.md, made by `make acquisition-record`). The record runs `run_envelope` on
+the tt parameters of a model bench run, on the acquisition deck's input profile sampled every 10
+ns, from the state settled on the first level. For each judged step it reads the model's envelope
+for the time until it stays within 1.5 dB of 200 mVpp and for its settled level over the three
+cycles before the next step, and takes the difference in dB furthest from zero between the model's
+envelope and the transistors' half-cycle peaks within the step's window. The transistors' settling
+time and level are read as the settling testbench reads them.
 
-The model before peaked at 160 kHz with +6.8 dB and lagged by 29 deg at 200 kHz (tt).
-
-The steps were compared with the transistors at tt on the acquisition record's input profile
-(its deck, commit 9d54a63 of the records) and at tt, ss_cold and ff_cold on the settling
-testbench's, with the transistor runs made from the committed decks plus saved internal nodes, on
-the circuits of commit ff2452d, which the loop filter still has. At ss_hot and ff_hot the
-transistor figures are the settling rows of the last CI run, which report the worse of the two
-steps up and of the two steps down. The model is run_envelope on each corner's parameters from
-the runs above, read as the acquisition record reads it; the transistors are read by the
-settling testbench's measurement. The model's aim is to come within 30% or 0.7 us of the
-transistors, whichever is larger. Every step settles in the model at every corner, with under
-0.15 mV of VC ripple left at the end of each step.
-
-| step (mVpp) | transistors (us) | model (us) | model before (us) | envelope difference (dB) |
-|---|---|---|---|---|
-| 20 to 200 | 3.055 | 1.884 (missed) | 3.636 | +2.61 |
-| 200 to 20 | 4.458 | 2.337 (missed) | 5.105 | +2.99 |
-| 25.2 to 251.8 | 2.022 | 1.514 | 1.210 (missed) | +1.73 |
-| 251.8 to 25.2 | 4.516 | 2.344 (missed) | 5.127 | +2.92 |
-| 31.7 to 317 | 0.908 | 1.705 (missed) | 0.486 | +1.47 |
-| 317 to 31.7 | 4.517 | 3.892 | 5.237 | +2.94 |
-| 20 to 320 | 0.983 | 0.997 | 2.419 (missed) | +1.08 |
-| 320 to 20 | 5.363 | 4.134 | 5.419 | +4.04 |
-
-| corner | 20 to 200 | 200 to 20 | 32 to 320 | 320 to 32 |
-|---|---|---|---|---|
-| tt | 3.055 / 1.832 (missed) | 4.458 / 2.316 (missed) | 0.898 / 1.729 (missed) | 4.525 / 3.867 |
-| ss_cold | 3.522 / 1.654 (missed) | 5.400 / 4.110 | 0.978 / 2.875 (missed) | 4.956 / 4.512 |
-| ss_hot | 2.644 (worse up) / 2.879 | 3.572 (worse down) / 3.306 | 2.644 (worse up) / 2.099 | 3.572 (worse down) / 3.286 |
-| ff_cold | 2.423 / 1.891 | 1.797 / 1.729 | 1.135 / 0.954 | 1.808 / 3.584 (missed) |
-| ff_hot | 3.146 (worse up) / 3.508 | 2.760 (worse down) / 2.330 | 3.146 (worse up) / 0.639 | 2.760 (worse down) / 2.309 |
-
-The second table gives transistors / model in us on the settling testbench. Before, at ss_cold
-the model cycled after 200 to 20 and 32 to 320 mVpp and took 11.7 and 14.0 us on the other two
-steps, and at ff_cold it rang after the steps down (3.5 and 3.7 us). The envelope difference is
-the model less the transistors at the transistors' half-cycle peaks within the step's window, the
-one furthest from zero; it was 1.4 to 6.7 dB before. At tt the model now settles within its aim
-on four of the eight acquisition steps and one of the four settling steps, against ten of twelve
-before. After most steps it settles too early: after a step up its sink current falls about
-0.3 us early, so VC climbs back from the floor sooner, and after a step down the transistors' VC
-overshoots, VENV jumps 15 mV over VREF and the output dips to -1.9 dB, where the model's dips to
--0.8 dB (Design failures, section Model). After 32 to 320 mVpp at tt and ss_cold and 320 to 32
-mVpp at ff_cold it settles late instead. The misses are 0.8 to 2.2 us. At ss_hot and ff_hot each
-model figure is set against the worse transistor step of its direction, so the 0.639 us after 32
-to 320 mVpp at ff_hot is not judged. Use the model for settled levels, long records and loop
-stability at every corner, and take its settling times as within about 2 us.
+<!-- model steps: figures from the acquisition record -->
