@@ -31,7 +31,9 @@ ip_detn 0 venvn dc 0 ac 0
 iloadp venvp 0 dc 0
 iloadn venvn 0 dc 0
 
-.option method=gear reltol=1e-4
+* A 1 Tohm shunt on every node carries the loaded detector's operating points through gmin
+* stepping, where the extracted vga's resistor segments otherwise leave a singular matrix at ff_cold.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
