@@ -15,9 +15,9 @@ xmp3 IB_DET pd VDD VDD sg13_lv_pmos w=16u l=2u ng=2     ; 10 uA
 xmp4 IB_SERVO pd VDD VDD sg13_lv_pmos w=16u l=2u ng=2   ; 10 uA
 xmp5 IB_LF pd VDD VDD sg13_lv_pmos w=3.2u l=2u          ; 2 uA, one fifth of the unit
 
-* VCM = 0.943 VREF
+* VCM = 0.947 VREF
 * Unit rppd segments keep the ratio, which sets the regulation setpoint VREF - VCM. The
-* shortened top unit takes the detector's error (about 4.5 mV) off the setpoint, so that tt
+* shortened top unit takes the detector's error (about 7.9 mV at tt) off the setpoint, so that tt
 * regulates at 200 mVpp. Each um of its length moves the regulated output by 0.09 dB.
 xrt VREF VCM VSS rppd w=1u l=80.3u      ; top, 0.84 of a unit
 xrb1 VCM vb1 VSS rppd w=1u l=96u        ; bottom, 15 units

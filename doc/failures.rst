@@ -370,23 +370,27 @@ Model
 - Choosing the small-signal set among those with a similar AC fit by the residual of the step
   fit moved the settling figures both ways (two steps of four within the aim at tt and one at
   ss_cold, against one and two), so the AC fit alone sets them.
-- Open: the model settles faster than the transistors after the steps down at tt (2.316 us
-  after 200 to 20 mVpp against 4.458 us). There the transistors' VC overshoots by about 15 mV
-  after the up boost, VENV jumps back 15 mV over VREF and the output dips to -1.9 dB about 1.2 us
-  later, where the model's dips to -0.8 dB. After 20 to 200 mVpp the model's VC climbs back from
-  the floor faster than the transistors', because its sink current falls 0.3 us early.
-- Open: the margin at ss_cold is small. Fitting the large-signal parameters on the 200 mV step
-  of the record alone gave a lower knee there (0.38 against 0.55), and the model's loop then took
-  9.4 us after 320 to 32 mVpp, with VC swinging down by 150 and then 100 mV when the error came back
-  above VREF and the sink mirror overshot again. The committed fit settles in 4.5 us there.
-- Open: the up boost's output mirror (xup_diode, xup_out) has large gates and a small diode
-  current, so it releases slowly after a step down, which is likely the cause of the transistors'
-  VC overshoot above. The model gives every branch the same input lag, and a table of the up
-  boost's own current would be needed to model it.
-- Open: the first output peak after 20 to 200 mVpp is 1.31 Vpp in the model, from the cells' DC
-  transfer at VC = 0.92 V, and 1.19 Vpp in the transistors at tt, which clip near VCM + 0.3 V per
-  side at 1 MHz. The hold node then peaks at 0.93 V in the model and 1.00 V in the transistors,
-  and VC falls to 0.666 V in the model and 0.635 V in the transistors.
+- Left open when the loop filter was rebuilt (section Acquisition over mismatch): the model settles
+  faster than the transistors after the steps down at tt (2.316 us after 200 to 20 mVpp against
+  4.458 us). There the transistors' VC overshoots by about 15 mV after the up boost, VENV jumps back
+  15 mV over VREF and the output dips to -1.9 dB about 1.2 us later, where the model's dips to -0.8
+  dB. After 20 to 200 mVpp the model's VC climbs back from the floor faster than the transistors',
+  because its sink current falls 0.3 us early.
+- Left open when the loop filter was rebuilt (section Acquisition over mismatch): the margin at
+  ss_cold is small. Fitting the large-signal parameters on the 200 mV step of the record alone gave
+  a lower knee there (0.38 against 0.55), and the model's loop then took 9.4 us after 320 to 32
+  mVpp, with VC swinging down by 150 and then 100 mV when the error came back above VREF and the
+  sink mirror overshot again. The committed fit settles in 4.5 us there.
+- Left open when the loop filter was rebuilt (section Acquisition over mismatch): the up boost's
+  output mirror (xup_diode, xup_out) has large gates and a small diode current, so it releases
+  slowly after a step down, which is likely the cause of the transistors' VC overshoot above. The
+  model gives every branch the same input lag, and a table of the up boost's own current would be
+  needed to model it.
+- Left open when the loop filter was rebuilt (section Acquisition over mismatch): the first output
+  peak after 20 to 200 mVpp is 1.31 Vpp in the model, from the cells' DC transfer at VC = 0.92 V,
+  and 1.19 Vpp in the transistors at tt, which clip near VCM + 0.3 V per side at 1 MHz. The hold
+  node then peaks at 0.93 V in the model and 1.00 V in the transistors, and VC falls to 0.666 V in
+  the model and 0.635 V in the transistors.
 
 Long records
 ------------
@@ -562,8 +566,8 @@ Peak detector
   and loaded each node with 0.94 pF. The block testbenches now load each node with a real input
   pair and its tail, 0.34 pF at every corner, and each node's capacitor is 31.2 um square for about
   1.9 pF in all.
-- The detector error e rose from about 4.5 to about 9.6 mV, because each node now droops for a
-  whole period before its next peak. The top unit of the VCM divider went from 87.8 to 80.3 um.
+- The detector error e rose from about 4.5 to about 7.9 mV at tt (model testbench), because each
+  node now droops for a whole period before its next peak. The top unit of the VCM divider went from 87.8 to 80.3 um.
 - In test mode the joined nodes and the tester's 10 pF read 7.6 mV under the output peak at tt
   (atest_peak, at most 5 mV): the 0.5 um S3 gates let ATEST share charge with each node after its
   peak, and with the charge mirrors at 1:2 the follower could not refill 14 pF in the short window
@@ -657,6 +661,37 @@ Channel and testbenches
   later (4.5 minutes a corner), and the model's slope ratio, which the shunt fault moves, has a
   testbench of its own that runs only the forward path's two decks (about 1 minute a corner).
 
+Offset left behind by a gain step
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+- With the rebuilt detector and loop filter, all four steps from a settled servo over the 30 seeds
+  (`signoff sim` of the settling testbench with 30 samples, commit cf925a1) settled at tt in at
+  most 9.45 us (seed 19, 200 to 20 mVpp), and at ss_cold seed 19 took 10.28 us after 320 to 32
+  mVpp. The amplitude itself was within 1 dB by about 8 us (one-cycle peak-to-peak windows); what
+  was left was the output offset that the step leaves behind, 30 to 70 mV in the worst seeds,
+  which the servo removes with a time constant of 6 to 10 us at the new gain. Read peak by peak
+  about the DC of the window's last cycle, as the settling figure is, the half cycles alternate by
+  twice the drift still to come, about 1.5 dB at 9 to 10 us.
+- Stepping 1 mV into one device at a time in the nominal channel (test mode, VC stepped from the
+  320 to the 32 mVpp level with the servo holding its state) gave the jump per mV of threshold:
+  24 and 41 mV for the PMOS loads of the first and second cell, 29 and 45 mV for the tails, 4 mV
+  for the second cell's pair, none for the first cell's pair or the CMFB. With the kit's mismatch
+  the loads carry about 80% of the variance. The loads are now 1 um long (twice the area, lower
+  gm/Id, still saturated with 0.33 V at ss): the output offset per mV of load threshold falls from
+  5.9 to 4.6 mV in the cell alone, and over eight seeds the rms jump fell from 16 to 13 mV. Over
+  the 30 seeds the worst step then took 9.25 us at tt and 9.12 us at ss_cold. Tails of 5 um by 8
+  um fingers would cut their share by 0.6, but the tail array would no longer fit its ring.
+
+- The 1 um loads raised the cells' gain by 0.7 dB at the bottom of VC and by 0.5 dB at the top
+  (whole run of commit f4f9039 against that of cf925a1, tt), which brings the bottom of the span
+  nearer the point where the first shunt turns on: the gain-control slope ratio at tt rose from
+  1.41 to 1.81 (at most 2), the other corners moving by under 0.01. Their doubled gate area on PG
+  lowered the second cell's CMFB margin at ff_cold from about 70 to 65.5 deg (at least 60).
+- In the same run the stability testbench's operating point with the detector loaded by 1 uA
+  failed at ff_cold: gmin stepping met a singular matrix among the extracted resistor segments
+  and the transient fallback stopped. A 1 Tohm shunt on every node (rshunt) carries it through,
+  as in the settled-start decks.
+
 Model of the rebuilt blocks
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -690,9 +725,7 @@ Model of the rebuilt blocks
 - Two hold nodes made the waveform model take 1.4 s for 1 ms; the release alone every 20 ns while
   the fast discharge is idle, the grid of both nodes read inline and no charging substeps when no
   output is near its node bring it to about 1.1 s under load.
-- Open: on the acquisition record with the final loop filter the model settles 1.4 to 2.0 us slower
-  than the transistors on all eight steps (the aim is within 30% or 0.7 us). Replayed on the
-  channel's own hold-node waveforms the loop filter model delivers what the transistors do, and the
-  channel's VC moves as if about 5 pF were on it where the model has about 8 pF; the vga shunt
-  gates' charge against VC is measured only with no signal, and a table of it against the signal
-  amplitude is the likely next step.
+- Open: on the acquisition record of commit f78582a the model settles 0.10 to 0.45 us sooner than
+  the transistors after the steps down and 0.60 to 1.48 us sooner after the steps up; the aim is
+  within 30% or 0.7 us, whichever is larger, and the steps up from 31.7 and from 20 mVpp to the
+  top of the span (1.08 and 1.48 us) miss it. Its envelope is up to 3.6 dB apart during the steps.

@@ -31,7 +31,7 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
                                                                      VREF --^  (off in test)   |
                                                        VFORCE --[S2]-----------------------------+
                                                        VENVP/N -[S3]--> ATEST
- IBIAS, VREF --> [bias] --> bias currents, VCM = 0.949 VREF      TEST --> [test_ctrl] --> S2, S3, enable
+ IBIAS, VREF --> [bias] --> bias currents, VCM = 0.947 VREF      TEST --> [test_ctrl] --> S2, S3, enable
 ```
 
 ## Pins
@@ -165,11 +165,11 @@ input network.
 ### AGC loop
 
 The peak detector has one half-wave follower per output. Each follows its output onto a hold
-node of its own (VENVP for OUTP, VENVN for OUTN, 1.9 pF each) through a one-way current mirror,
+node of its own (VENVP for OUTP, VENVN for OUTN, about 2 pF each) through a one-way current mirror,
 closed with a gain stage, and a bleed of about 39 nA lets each node fall at about 20 mV/us. Each
 node is refreshed once a period, so it droops about 20 mV before its next peak, and the mean of
-the two sits about 9.6 mV under the output peak (the detector error, 8.9 to 10.3 mV over the
-corners). One fast-discharge comparator senses that mean and, while it is more than about 23 mV
+the two sits about 7.9 mV under the output peak at tt (the detector error, 7.3 to 8.8 mV over
+the corners). One fast-discharge comparator senses that mean and, while it is more than about 23 mV
 above VREF, pulls each node with about 1 uA, so the detector follows a fall of the output after a
 step up.
 
@@ -185,21 +185,21 @@ the sink's compliance ends at an output floor of 0.46 to 0.56 V, below the point
 1 dB above its minimum.
 
 The loop settles where the mean of VENVP and VENVN equals VREF. Because each node sits at VCM plus
-its output's single-ended peak less the detector error, and VCM is 0.949 of VREF from an rppd
-divider, the regulated amplitude is set by a resistor ratio: VREF - VCM + 9.6 mV = 50 mV
+its output's single-ended peak less the detector error, and VCM is 0.947 of VREF from an rppd
+divider, the regulated amplitude is set by a resistor ratio: VREF - VCM + 7.9 mV = 50 mV
 single-ended, 200 mVpp differential.
 
 After a 20 dB step up the output clips, both nodes jump, and the fast discharge and the charge
 mirrors hold their mean 20 to 50 mV above VREF while the loop filter pulls VC down. After a 20 dB
 step down the nodes release at 20 mV/us, the error reaches about -40 mV, and the loop filter raises
-VC. Either step settles within 1.5 dB of 200 mVpp in 2.3 to 6 us over the corners (Electrical
+VC. Either step settles within 1.5 dB of 200 mVpp in 2.4 to 5.9 us over the corners (Electrical
 characteristics).
 
 ### Offset servo
 
 A fully differential two-stage op-amp integrates OUTP - OUTN through 700 kohm and 5 pF and feeds
 the result back to the first vga's gates. This makes the channel a high-pass with a corner of
-about 85 kHz at tt and maximum gain, which falls with the gain, and leaves the op-amp's own offset
+about 89 kHz at tt and maximum gain, which falls with the gain, and leaves the op-amp's own offset
 at the output. The 312.5 kHz subcarrier is passed with under 0.6 dB of droop.
 
 ### Start-up
@@ -215,7 +215,7 @@ connects VFORCE to VC, and S3 joins both hold nodes to ATEST. VC then follows VF
 can sweep the gain, and ATEST reads the joined nodes, a full-wave peak of the outputs about 4 mV
 below the output peak. When TEST falls S2 and S3 open at once, and the loop filter stays parked
 for another 1.0 to 1.8 us, on slow RC ramps inside it, while the two hold nodes settle back to
-their own sawtooth; it then takes over from the forced VC, with a gain step of 0.1 dB at most.
+their own sawtooth; it then takes over from the forced VC, with a gain step of at most 0.18 dB over the corners.
 
 | TEST | S2 (VFORCE to VC) | S3 (hold nodes to ATEST) | loop filter |
 |---|---|---|---|
@@ -230,15 +230,16 @@ routes.
 
 ravagc/model.py models the closed channel block by block, for records too long for transistors.
 Its parameters come from block testbenches at the corner being judged: each vga cell's gain and
-large-signal transfer against VC, the detector's charging, bleed and fast discharge and its error,
-the loop filter's current against the error and VC with its boost, floor hold and internal
-dynamics, the servo's corner and the output offset, and the input noise from .noise. The model
+large-signal transfer against VC, each hold node's charging, bleed and the fast discharge on
+their mean and the detector's error, the loop filter's current against the mean error and VC and
+against both nodes' own errors, with its boost, output floor and internal dynamics, the servo's
+corner and the output offset, and the input noise from .noise. The model
 steps the envelope of a 1 MHz input, or any sampled input waveform. A 1 ms record of the 52-tone
-input took 1.3 s of CPU time on a loaded machine, where ngspice would take over two hours (about
-9000 times longer, doc/records/ofdm.md). The model command bench compares its settled output
-with a transistor run at every corner (the model agreement row above). Its step responses are
-looser: at tt its settling times fall within -2.2 to +0.8 us of the transistors' on the
-acquisition record, and its envelope is up to 4 dB apart during the steps. The README's Model
+input took 0.59 s of CPU time on a loaded machine, where ngspice would take about 2.8 hours
+(about 17000 times longer, doc/records/ofdm.md). The model command bench compares its settled
+output with transistor runs at every corner (the model agreement row above). Its step responses
+are looser: at tt its settling times are 0.10 to 1.48 us shorter than the transistors' on the
+acquisition record, and its envelope is up to 3.6 dB apart during the steps. The README's Model
 section gives its equations and fits.
 
 ## Layout
@@ -259,8 +260,8 @@ segments, and every group sits in its own tap ring.
   through a slow cycle between the loop filter's up and down boosts. The mismatch rows are judged
   at tt, where the worst seed settles in 9.3 us.
 - The behavioural model's step responses are looser than its settled levels (see Behavioural
-  model), and on the 52-tone record at the top of the span its output peak reads 1.0 dB above the
-  transistors' (a single-sample figure), while its RMS is within 0.25 dB.
+  model), and on the 52-tone record at the top of the span its output peak reads 0.39 dB above the
+  transistors' (a single-sample figure), while its RMS is within 0.12 dB.
 - The loop filter's DC gain falls to 15 to 29 dB at VC = 1.0 V with VDD at 1.08 V, where its
   output mirror leaves saturation, against 46 to 56 dB from 0.5 to 0.9 V. The regulation rows
   are met at those conditions (doc/records/crossed_corners.md).

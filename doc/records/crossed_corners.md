@@ -22,12 +22,10 @@ A need is the specification's limit where it gives one, else the worst-corner ta
 
 ## Failures and missed needs
 
-- lf_gain at ff_lovdd_hot_wcs: dc_gain_db = 14.55 dB, need >= 50 dB.
-- lf_gain at sf_lovdd_cold: dc_gain_db = 28.99 dB, need >= 50 dB.
-- lf_gain at sf_lovdd_hot: dc_gain_db = 14.76 dB, need >= 50 dB.
-- lf_gain at fs_lovdd_cold: dc_gain_db = 28.91 dB, need >= 50 dB.
-- lf_gain at fs_lovdd_hot: dc_gain_db = 14.46 dB, need >= 50 dB.
-- lf_gain at ss_lovdd_cold_bcs: dc_gain_db = 28.74 dB, need >= 50 dB.
+- lf_gain at ss_hivdd_cold_bcs: dc_gain_span_db = 11.3 dB, need >= 50 dB.
+- lf_gain at ff_lovdd_hot_wcs: dc_gain_span_db = 42.57 dB, need >= 50 dB.
+- lf_gain at sf_lovdd_hot: dc_gain_span_db = 42.69 dB, need >= 50 dB.
+- lf_gain at fs_lovdd_hot: dc_gain_span_db = 42.21 dB, need >= 50 dB.
 
 ## VGA
 
@@ -36,30 +34,30 @@ A need is the specification's limit where it gives one, else the worst-corner ta
 | corner | vga1_cmfb_pm_deg (deg) | vga2_cmfb_pm_deg (deg) |
 |---|---|---|
 | need | >= 60 | >= 60 |
-| tt | 76.93 | 74.55 |
-| ss_hivdd_cold_bcs | 75.12 | 72.64 |
-| ff_lovdd_hot_wcs | 78.32 | 76.22 |
-| sf_lovdd_cold | 74.62 | 72.42 |
-| sf_lovdd_hot | 78.42 | 76.26 |
-| fs_lovdd_cold | 74.5 | 72.09 |
-| fs_lovdd_hot | 78.14 | 75.85 |
-| ss_lovdd_cold_bcs | 75.05 | 72.68 |
-| ff_hivdd_hot_wcs | 78.65 | 76.43 |
+| tt | 75.5 | 71 |
+| ss_hivdd_cold_bcs | 73.78 | 68.94 |
+| ff_lovdd_hot_wcs | 76.14 | 72.56 |
+| sf_lovdd_cold | 73.16 | 69.02 |
+| sf_lovdd_hot | 76.22 | 72.54 |
+| fs_lovdd_cold | 73.03 | 68.57 |
+| fs_lovdd_hot | 75.98 | 72.18 |
+| ss_lovdd_cold_bcs | 73.6 | 69.18 |
+| ff_hivdd_hot_wcs | 77.28 | 73.02 |
 
 ### vga_idd
 
 | corner | idd_ua (uA) | vga2_cm_mv (mV) |
 |---|---|---|
 | need | none | none |
-| tt | 331.5 | 0.02632 |
-| ss_hivdd_cold_bcs | 317.9 | 0.0392 |
-| ff_lovdd_hot_wcs | 342.5 | -0.002596 |
-| sf_lovdd_cold | 322.2 | 0.0114 |
-| sf_lovdd_hot | 332.7 | 0.02694 |
-| fs_lovdd_cold | 330.9 | 0.005496 |
-| fs_lovdd_hot | 339.2 | 0.008254 |
-| ss_lovdd_cold_bcs | 317.7 | 0.003912 |
-| ff_hivdd_hot_wcs | 342.6 | 0.04313 |
+| tt | 331.5 | 0.005169 |
+| ss_hivdd_cold_bcs | 317.9 | 0.02796 |
+| ff_lovdd_hot_wcs | 342.5 | -0.0618 |
+| sf_lovdd_cold | 322.2 | -0.006062 |
+| sf_lovdd_hot | 332.7 | -0.02358 |
+| fs_lovdd_cold | 330.9 | -0.006671 |
+| fs_lovdd_hot | 339.2 | -0.02651 |
+| ss_lovdd_cold_bcs | 317.7 | -0.008745 |
+| ff_hivdd_hot_wcs | 342.6 | -0.01116 |
 
 ## Peak detector
 
@@ -68,62 +66,62 @@ A need is the specification's limit where it gives one, else the worst-corner ta
 | corner | detector_pm_deg (deg) |
 |---|---|
 | need | >= 60 |
-| tt | 73.26 |
-| ss_hivdd_cold_bcs | 68.31 |
-| ff_lovdd_hot_wcs | 77.04 |
-| sf_lovdd_cold | 73.1 |
-| sf_lovdd_hot | 76.1 |
-| fs_lovdd_cold | 73.87 |
-| fs_lovdd_hot | 77.2 |
-| ss_lovdd_cold_bcs | 73.07 |
-| ff_hivdd_hot_wcs | 74.55 |
+| tt | 68.45 |
+| ss_hivdd_cold_bcs | 60.95 |
+| ff_lovdd_hot_wcs | 74.25 |
+| sf_lovdd_cold | 67.39 |
+| sf_lovdd_hot | 72.62 |
+| fs_lovdd_cold | 68.67 |
+| fs_lovdd_hot | 73.23 |
+| ss_lovdd_cold_bcs | 66.52 |
+| ff_hivdd_hot_wcs | 71.33 |
 
 ### det_track
 
 | corner | detector_error_mv (mV) | ripple_mv (mV) | charge_ns (ns) |
 |---|---|---|---|
 | need | tt +-1 | none | none |
-| tt | 4.277 | 6.834 | 249.8 |
-| ss_hivdd_cold_bcs | 4.143 | 7.136 | 223.8 |
-| ff_lovdd_hot_wcs | 4.614 | 6.316 | 257.2 |
-| sf_lovdd_cold | 4.237 | 6.546 | 248.3 |
-| sf_lovdd_hot | 4.146 | 6.513 | 262.8 |
-| fs_lovdd_cold | 4.352 | 6.68 | 238 |
-| fs_lovdd_hot | 4.563 | 7.122 | 213.8 |
-| ss_lovdd_cold_bcs | 4.08 | 6.79 | 247.5 |
-| ff_hivdd_hot_wcs | 4.581 | 6.476 | 239.2 |
+| tt | 7.917 | 6.634 | 225.2 |
+| ss_hivdd_cold_bcs | 8.24 | 6.893 | 215.6 |
+| ff_lovdd_hot_wcs | 7.14 | 5.846 | 254.6 |
+| sf_lovdd_cold | 7.827 | 6.356 | 225.6 |
+| sf_lovdd_hot | 7.035 | 6.206 | 244.1 |
+| fs_lovdd_cold | 8.107 | 6.521 | 232.5 |
+| fs_lovdd_hot | 7.927 | 6.891 | 263.6 |
+| ss_lovdd_cold_bcs | 7.987 | 6.692 | 229.3 |
+| ff_hivdd_hot_wcs | 7.277 | 5.937 | 223.1 |
 
 ### det_release
 
-| corner | release_mv_us (mV/us) | fast_onset_mv (mV) |
-|---|---|---|
-| need | >= 15 | none |
-| tt | 20.14 | 20.14 |
-| ss_hivdd_cold_bcs | 20.03 | 15.42 |
-| ff_lovdd_hot_wcs | 21.75 | 25.2 |
-| sf_lovdd_cold | 18.75 | 18.32 |
-| sf_lovdd_hot | 21.5 | 21.59 |
-| fs_lovdd_cold | 19.15 | 19.4 |
-| fs_lovdd_hot | 21.71 | 24.86 |
-| ss_lovdd_cold_bcs | 19.47 | 15.92 |
-| ff_hivdd_hot_wcs | 22.11 | 25.18 |
+| corner | release_p_mv_us (mV/us) | release_n_mv_us (mV/us) | fast_onset_mv (mV) |
+|---|---|---|---|
+| need | >= 15 | >= 15 | none |
+| tt | 20.08 | 20.08 | 23.17 |
+| ss_hivdd_cold_bcs | 20.05 | 20.05 | 19.2 |
+| ff_lovdd_hot_wcs | 20.71 | 20.71 | 27.31 |
+| sf_lovdd_cold | 18.66 | 18.66 | 21.82 |
+| sf_lovdd_hot | 21.04 | 21.04 | 23.85 |
+| fs_lovdd_cold | 19.24 | 19.24 | 22.72 |
+| fs_lovdd_hot | 21.8 | 21.8 | 24.67 |
+| ss_lovdd_cold_bcs | 19.77 | 19.77 | 19.3 |
+| ff_hivdd_hot_wcs | 20.83 | 20.83 | 27.67 |
 
 ## Loop filter
 
 ### lf_gain
 
-| corner | dc_gain_db (dB) | dc_gain_settled_db (dB) | vc_top_50db_v (V) | gm_us (uS) | gm_lag_200k_deg (deg) | offset_mv (mV) |
-|---|---|---|---|---|---|---|
-| need | >= 50 | none | none | none | none | none |
-| tt | 56.35 | 62.77 | 1 | 15.45 | 4.352 | 0.07864 |
-| ss_hivdd_cold_bcs | 56.52 | 67.19 | 1 | 18.6 | 4.062 | 0.05452 |
-| ff_lovdd_hot_wcs | **14.55 MISSED** | 46.37 | 0.85 | 13.04 | 6.36 | 0.2786 |
-| sf_lovdd_cold | **28.99 MISSED** | 55.37 | 0.9 | 18.6 | 1.238 | 0.03126 |
-| sf_lovdd_hot | **14.76 MISSED** | 46.74 | 0.85 | 12.35 | 7.404 | 0.1629 |
-| fs_lovdd_cold | **28.91 MISSED** | 58.06 | 0.95 | 19.02 | 0.4338 | 0.1204 |
-| fs_lovdd_hot | **14.46 MISSED** | 46.73 | 0.85 | 12.56 | 7.043 | 0.2088 |
-| ss_lovdd_cold_bcs | **28.74 MISSED** | 55.78 | 0.9 | 18.14 | 2.062 | 0.09377 |
-| ff_hivdd_hot_wcs | 57.7 | 59.54 | 1 | 13.35 | 7.333 | 0.1482 |
+| corner | dc_gain_span_db (dB) | dc_gain_10_db (dB) | gm0_us (uS) | gm_lag_200k_deg (deg) |
+|---|---|---|---|---|
+| need | >= 50 | none | none | none |
+| tt | 55.93 | 51.23 | 11.97 | 0.6574 |
+| ss_hivdd_cold_bcs | **11.3 MISSED** | 56.52 | 13.33 | 1.322 |
+| ff_lovdd_hot_wcs | **42.57 MISSED** | 12.93 | 11.18 | 1.785 |
+| sf_lovdd_cold | 51.61 | 28.23 | 12.07 | 0.5423 |
+| sf_lovdd_hot | **42.69 MISSED** | 12.81 | 10.99 | 1.434 |
+| fs_lovdd_cold | 51.45 | 28.07 | 12.22 | 0.5001 |
+| fs_lovdd_hot | **42.21 MISSED** | 12.46 | 11.15 | 1.927 |
+| ss_lovdd_cold_bcs | 50.94 | 27.52 | 12.62 | 1.657 |
+| ff_hivdd_hot_wcs | 54.5 | 54.22 | 11.6 | 1.407 |
 
 ## Offset servo
 
@@ -148,37 +146,37 @@ The settling, regulation and AGC loop testbenches take minutes each, so they ran
 
 | crossing | nearest need | figure | margin |
 |---|---|---|---|
-| fs_lovdd_hot | lf_gain.dc_gain_db >= 50 | 14.46 | -71.1 % |
-| ff_lovdd_hot_wcs | lf_gain.dc_gain_db >= 50 | 14.55 | -70.9 % |
-| sf_lovdd_hot | lf_gain.dc_gain_db >= 50 | 14.76 | -70.5 % |
-| ss_lovdd_cold_bcs | lf_gain.dc_gain_db >= 50 | 28.74 | -42.5 % |
-| fs_lovdd_cold | lf_gain.dc_gain_db >= 50 | 28.91 | -42.2 % |
-| sf_lovdd_cold | lf_gain.dc_gain_db >= 50 | 28.99 | -42.0 % |
-| ss_hivdd_cold_bcs | lf_gain.dc_gain_db >= 50 | 56.52 | +13.0 % |
-| ff_hivdd_hot_wcs | lf_gain.dc_gain_db >= 50 | 57.7 | +15.4 % |
+| ss_hivdd_cold_bcs | lf_gain.dc_gain_span_db >= 50 | 11.3 | -77.4 % |
+| fs_lovdd_hot | lf_gain.dc_gain_span_db >= 50 | 42.21 | -15.6 % |
+| ff_lovdd_hot_wcs | lf_gain.dc_gain_span_db >= 50 | 42.57 | -14.9 % |
+| sf_lovdd_hot | lf_gain.dc_gain_span_db >= 50 | 42.69 | -14.6 % |
+| ss_lovdd_cold_bcs | lf_gain.dc_gain_span_db >= 50 | 50.94 | +1.9 % |
+| fs_lovdd_cold | lf_gain.dc_gain_span_db >= 50 | 51.45 | +2.9 % |
+| sf_lovdd_cold | lf_gain.dc_gain_span_db >= 50 | 51.61 | +3.2 % |
+| ff_hivdd_hot_wcs | lf_gain.dc_gain_span_db >= 50 | 54.5 | +9.0 % |
 
-Channel testbenches ran at fs_lovdd_hot and ff_lovdd_hot_wcs.
+Channel testbenches ran at ss_hivdd_cold_bcs and fs_lovdd_hot.
 
 ### settling
 
 | corner | up_us (us) | down_us (us) |
 |---|---|---|
 | need | <= 10 | <= 10 |
-| fs_lovdd_hot | 1.176 | 2.757 |
-| ff_lovdd_hot_wcs | 3.577 | 2.712 |
+| ss_hivdd_cold_bcs | 3.212 | 3.045 |
+| fs_lovdd_hot | 4.525 | 5.124 |
 
 ### regulation
 
 | corner | low_db (dB) | high_db (dB) |
 |---|---|---|
 | need | >= -1 and <= 1 | >= -1 and <= 1 |
-| fs_lovdd_hot | -0.08207 | 0.1442 |
-| ff_lovdd_hot_wcs | -0.01122 | 0.1652 |
+| ss_hivdd_cold_bcs | 0.03104 | 0.09342 |
+| fs_lovdd_hot | -0.2238 | 0.1736 |
 
 ### agc_loop
 
 | corner | pm_deg (deg) | crossover_khz (kHz) |
 |---|---|---|
 | need | >= 45 | <= 250 |
-| fs_lovdd_hot | 73.73 | 146.2 |
-| ff_lovdd_hot_wcs | 72.93 | 151.3 |
+| ss_hivdd_cold_bcs | 65.46 | 154.8 |
+| fs_lovdd_hot | 74.31 | 111.1 |

@@ -9,18 +9,18 @@ The input is the I path of an OFDM signal: subcarriers -26 to 26 on the 312.5 kH
 | ofdm_low | 10.000 | 2.518 | 11.98 |
 | ofdm_high | 159.998 | 40.290 | 11.98 |
 
-Each transistor run is an 80 us ngspice transient at tt with a 5 ns maximum step (decks benches/records/ofdm_low.sp and ofdm_high.sp, commit fddcba5 with uncommitted changes), with the vga extracted from its layout and every other cell from its schematic. The model figures are from ravagc.model's run_waveform on the same samples, with the parameters that the model bench extracted at tt, starting from the transistor run's VC at t = 0 (maximum gain, where the operating point puts it). Output RMS (about the mean) and peak are differential and read over the last 10 whole symbols. The output counts as settled when the mean gain per symbol of the first and second half of that window agree within 0.5 dB. VC is the loop filter's output over the same window. The model agreement limit of 0.5 dB is the specification's, for a sine input, and is shown here for reference only.
+Each transistor run is an 80 us ngspice transient at tt with a 5 ns maximum step (decks benches/records/ofdm_low.sp and ofdm_high.sp, commit f78582a with uncommitted changes), with the vga extracted from its layout and every other cell from its schematic. The model figures are from ravagc.model's run_waveform on the same samples, with the parameters that the model bench extracted at tt, starting from the transistor run's VC at t = 0 (maximum gain, where the operating point puts it). Output RMS (about the mean) and peak are differential and read over the last 10 whole symbols. The output counts as settled when the mean gain per symbol of the first and second half of that window agree within 0.5 dB. VC is the loop filter's output over the same window. The model agreement limit of 0.5 dB is the specification's, for a sine input, and is shown here for reference only.
 
 | record | output RMS transistor (mV) | model (mV) | model less transistor (dB) | output peak transistor (mV) | model (mV) | model less transistor (dB) | VC mean transistor (V) | model (V) | VC range transistor (V) | model (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ofdm_low | 50.88 | 51.46 | +0.098 | 180.24 | 182.82 | +0.123 | 1.028 | 1.030 | 1.012 to 1.053 | 1.013 to 1.054 |
-| ofdm_high | 51.08 | 51.28 | +0.034 | 198.30 | 209.18 | +0.464 | 0.759 | 0.755 | 0.737 to 0.780 | 0.734 to 0.775 |
+| ofdm_low | 50.82 | 51.12 | +0.052 | 182.58 | 184.36 | +0.085 | 1.016 | 1.017 | 0.999 to 1.041 | 1.000 to 1.043 |
+| ofdm_high | 51.31 | 50.63 | -0.115 | 198.67 | 207.80 | +0.390 | 0.751 | 0.746 | 0.731 to 0.773 | 0.723 to 0.771 |
 
 ## Speed
 
-The model ran a 1 ms 52-tone record (200001 samples at 5 ns, the ofdm_low level) in 0.964 s of CPU time (0.964 s elapsed), with a load average of 2.85 on the machine's 8 cores when it started. ngspice's own analysis time for each simulated microsecond was 11.101 s in ofdm_low, 11.873 s in ofdm_high, so the slower of the two scales to 11873 s for 1 ms. The model is 12313 times faster (the aim is 1000 times).
+The model ran a 1 ms 52-tone record (200001 samples at 5 ns, the ofdm_low level) in 0.588 s of CPU time (0.591 s elapsed), with a load average of 8.60 on the machine's 8 cores when it started. ngspice's own analysis time for each simulated microsecond was 9.580 s in ofdm_low, 10.129 s in ofdm_high, so the slower of the two scales to 10129 s for 1 ms. The model is 17236 times faster (the aim is 1000 times).
 
-The load average as each transistor run ended was ofdm_low 3.52, ofdm_high 2.71; at most two simulations of these records ran at once.
+The load average as each transistor run ended was ofdm_low 9.06, ofdm_high 8.65; at most two simulations of these records ran at once.
 
 ## Misses and failures
 
