@@ -64,8 +64,8 @@ First review
        total 4.8 mV sigma, 0.8 dB. The only mismatch row runs open loop in test mode.
      - serious
      - Those pairs at 40 um2 or more each; closed-loop settled amplitude over the 30 fixed seeds
-     - Project row regulation_mismatch (the closed-loop settled output after the steps of the
-       settling_seeds testbench, 30 seeds at tt and at ss_cold, gated); row offset
+     - Project row regulation_mismatch (the closed-loop settled output after the four steps of the
+       settling testbench, 30 seeds at tt and at ss_cold, gated); row offset
    * - 7
      - The clockless test decode has no timed path, so the flow slack rows cannot be printed
      - OpenSTA finds no path from TEST, and both slack rows fail on every run.

@@ -24,7 +24,7 @@ ONE_RUN = "one run"
 
 # parameter, conditions, rows, source
 PARAMETERS = [
-    ("Settled output, re 200 mVpp", "80 mVpp in at 1 MHz", ["function", "regulation_mismatch"], CHANNEL),
+    ("Settled output, re 200 mVpp", "80 mVpp in at 1 MHz", ["function"], CHANNEL),
     ("Settled output, re 200 mVpp", "20 mVpp in", ["regulation_low"], CHANNEL),
     ("Settled output, re 200 mVpp", "320 mVpp in", ["regulation_high"], CHANNEL),
     ("Settled output after power-up, re 200 mVpp", "40 us after a 10 us supply ramp, 80 mVpp in",
@@ -35,9 +35,15 @@ PARAMETERS = [
     ("Bandwidth, -3 dB", "maximum gain, 2 pF on each output", ["bandwidth"], CHANNEL),
     ("Passband droop", "gain at 2 MHz less gain at 312.5 kHz, maximum gain", ["flatness"], CHANNEL),
     ("Servo high-pass corner", "maximum gain", ["servo_corner"], CHANNEL),
-    ("Settling time, 20 dB step up", "to within 1.5 dB of 200 mVpp", ["settling_up", "settling_up_mismatch"],
-     CHANNEL),
-    ("Settling time, 20 dB step down", "to within 1.5 dB of 200 mVpp", ["settling_down", "settling_mismatch"],
+    ("Settling time, 20 dB step up", "20 to 200 and 32 to 320 mVpp, each from a servo settled at the "
+     "level before it, to within 1.5 dB of 200 mVpp", ["settling_up", "settling_up_mismatch"], CHANNEL),
+    ("Settling time, 20 dB step down", "200 to 20 and 320 to 32 mVpp, each from a servo settled at the "
+     "level before it, to within 1.5 dB of 200 mVpp", ["settling_down", "settling_mismatch"], CHANNEL),
+    ("Settled output after a 20 dB step, re 200 mVpp", "20, 200, 32 and 320 mVpp, 11 to 14 us after "
+     "the steps above", ["regulation_mismatch"], CHANNEL),
+    ("Output above the span, less the minimum gain's", "640 mVpp in, held until VC stops",
+     ["overload_level"], CHANNEL),
+    ("Return from above the span", "640 to 20 mVpp, to within 1.5 dB of 200 mVpp", ["overload_return"],
      CHANNEL),
     ("Output offset", "maximum gain, servo on, no signal, untrimmed", ["offset"], CHANNEL),
     ("Offset change after a DC step", "5 mV differential at the input, 18 to 20 us after", ["servo_recovery"],

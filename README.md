@@ -97,23 +97,21 @@ build/signoff/ravagc/spec/values.csv signoff/pending` after a whole run.
 
 The three rows that the specification judges on the drawn vga, on the schematic vga and on the
 extracted one. The schematic figures are from `signoff sim signoff/ravagc.toml gain_range
-bandwidth --schematic` on the circuits of commit 12d0903, whose analog cells this commit keeps,
-and the extracted ones from the CI run above, which reads the same extracted figures as that
-commit's CI run. The extracted channel has 0.2 to 0.4 dB more gain, whose cause has not been traced, and
-7 to 10% less bandwidth from the capacitance that the layout adds (the resistor bodies' share
-alone took it from 16.97 to 16.62 MHz at tt).
+bandwidth --schematic` on the circuits of commit f4f9039, which this commit keeps, and the
+extracted ones from the CI run above. The extracted channel has 0.2 to 0.4 dB more gain, whose
+cause has not been traced, and 8 to 10% less bandwidth from the capacitance that the layout adds.
 
 | corner | gain_range schematic / extracted (dB) | gain_max schematic / extracted (dB) | bandwidth schematic / extracted (MHz) |
 |---|---|---|---|
-| tt | 38.50 / 38.72 | 30.42 / 30.75 | 18.25 / 16.62 |
-| ss_cold | 37.77 / 37.99 | 29.67 / 29.98 | 18.62 / 17.00 |
-| ss_hot | 36.43 / 36.63 | 27.05 / 27.31 | 14.68 / 13.52 |
-| ff_cold | 38.87 / 39.16 | 30.95 / 31.38 | 23.86 / 21.54 |
-| ff_hot | 37.66 / 37.90 | 29.05 / 29.41 | 18.94 / 17.28 |
+| tt | 38.30 / 38.51 | 30.85 / 31.19 | 17.75 / 16.16 |
+| ss_cold | 37.55 / 37.77 | 30.22 / 30.54 | 17.88 / 16.33 |
+| ss_hot | 36.41 / 36.61 | 26.89 / 27.15 | 14.72 / 13.56 |
+| ff_cold | 38.75 / 39.03 | 31.31 / 31.75 | 23.38 / 21.08 |
+| ff_hot | 37.49 / 37.72 | 29.38 / 29.75 | 18.57 / 16.93 |
 
 signoff/vga.toml judges the drawn vga alone in the same CI run: no DRC error, an LVS match, and
-vga_gain_max, one cell's gain at VC = VDD loaded by a second cell, of 15.54 dB at tt, 15.20 at
-ss_cold, 13.85 at ss_hot, 15.82 at ff_cold and 14.83 at ff_hot (at least 11.5 dB).
+vga_gain_max, one cell's gain at VC = VDD loaded by a second cell, of 15.77 dB at tt, 15.53 at
+ss_cold, 13.85 at ss_hot, 16.01 at ff_cold and 15.00 at ff_hot (at least 11.5 dB).
 
 ## Getting started
 
@@ -299,8 +297,7 @@ Testbenches and measurements).
 | regulation | transient with the input stepped through 20, 40, 80, 160 and 320 mVpp | low_db, high_db |
 | gain_range | test mode, gain at 1 MHz at VFORCE = 0 and over 29 forced VC values from 0.3 VDD to VDD | range_db, max_db, min_db, slope_ratio |
 | bandwidth, flatness | test mode at VFORCE = VDD, AC | f3db_mhz; droop_db, corner_khz |
-| settling | 20 dB steps 20 to 200, 200 to 20, 32 to 320 and 320 to 32 mVpp at zero crossings, each its own transient from a settled start (below); the envelope is read peak by peak and the band entry interpolated | up_us, down_us |
-| settling_seeds | the steps 320 to 32 and 20 to 200 mVpp from a settled start, over the 30 fixed seeds at tt and ss_cold; also the settled output 11 to 14 us after each step | down_us, up_us, level_db |
+| settling | 20 dB steps 20 to 200, 200 to 20, 32 to 320 and 320 to 32 mVpp at zero crossings, each its own transient from a settled start (above), at every corner and over the 30 fixed seeds at tt and ss_cold; the envelope is read peak by peak about the DC of the window's last cycle and the band entry interpolated; also the settled output 11 to 14 us after each step | up_us, down_us, level_db |
 | overload | 20 mVpp from a settled start, 640 mVpp from 6 to 36 us, then 20 mVpp; the minimum gain from a test-mode AC at VFORCE = 0 in the same deck | excess_db, return_us |
 | offset | test mode at maximum gain, no signal, 30 mismatch seeds | out_mv |
 | supply | transient at 80 mVpp, mean VDD current over whole cycles | idd_ma |

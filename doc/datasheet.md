@@ -11,10 +11,13 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
 ## Features
 
 - 200 mVpp differential output held within 1 dB for a 24 dB input span, untrimmed
-- at least 36.6 dB of gain range and 27.3 dB of maximum gain over the corners
+- at least 36.6 dB of gain range and 27.1 dB of maximum gain over the corners
 - 13.5 MHz or more of bandwidth at maximum gain into 2 pF
-- settling within 1.5 dB of the target in under 10 us after a 20 dB step
-- output offset under 2.5 mV over the mismatch seeds, with a servo corner under 120 kHz
+- settling within 1.5 dB of the target in under 10 us after a 20 dB step within the span, each
+  step from an offset servo settled at the level before it: at the five corners, and over the 30
+  fixed mismatch seeds at tt, at -40 C (slow and fast corners) and at the fast hot corner (see
+  Known limitations for the slow hot corner)
+- output offset under 2.6 mV over the mismatch seeds, with a servo corner under 125 kHz
 - test mode with a forced gain and an analog readout of the detector, decoded by routed standard
   cells
 - vga cell drawn in Magic from the kit's device generators, DRC clean and matched in LVS
@@ -256,12 +259,26 @@ segments, and every group sits in its own tap ring.
   with only the vga extracted.
 - Noise is a .noise estimate. ngspice devices are silent in transient, so no transient shows
   noise.
-- At the ss_cold corner, 3 of the 30 mismatch seeds settle a 20 dB step down in 10.3 to 14.0 us,
-  through a slow cycle between the loop filter's up and down boosts. The mismatch rows are judged
-  at tt, where the worst seed settles in 9.3 us.
+- Settling under mismatch has little margin. Each 20 dB step, started from a servo settled at
+  the level before it, leaves an output offset of up to about 60 mV in the worst seeds (the part
+  of the vga offset that does not scale with gain comes back larger at the higher gain), which
+  the servo removes over 6 to 10 us. Read peak by peak about the final DC, as the settling figure
+  is, the drift still to come makes alternate half cycles read low. Over the 30 fixed seeds the
+  slowest step took 9.25 us at tt and 9.12 us at ss_cold (CI), 7.75 us at ff_cold and 9.13 us at
+  ff_hot (doc/records/mismatch_corners.md). At ss_hot 4 of the 30 seeds were still moving by 0.20
+  to 0.27 dB over the last three cycles of the 14 us window after a step, so the testbench gives
+  them no figure, and the other 26 settle within 9.33 us. At -40 C no seed takes longer than
+  10 us at the slow or the fast corner, but the worst seed at ss_cold is within 0.9 us of the
+  limit, so mismatch samples other than these 30 can take longer, there and at the other
+  corners. The crossings of
+  process, supply and temperature outside the locked corners were run without mismatch only
+  (doc/records/crossed_corners.md).
 - The behavioural model's step responses are looser than its settled levels (see Behavioural
   model), and on the 52-tone record at the top of the span its output peak reads 0.39 dB above the
   transistors' (a single-sample figure), while its RMS is within 0.12 dB.
-- The loop filter's DC gain falls to 15 to 29 dB at VC = 1.0 V with VDD at 1.08 V, where its
-  output mirror leaves saturation, against 46 to 56 dB from 0.5 to 0.9 V. The regulation rows
-  are met at those conditions (doc/records/crossed_corners.md).
+- The loop filter's DC gain falls towards the top of VC when VDD is 1.08 V, because its output
+  source leaves saturation: at ss_hot 54 dB at VC = 0.8 V and 27 dB at 0.95 V (model testbench),
+  and 12 to 28 dB at VC = 1.0 V at the 1.08 V crossings. At ss with 1.32 V and -40 C it is 11 dB
+  at VC = 0.6 V, below the span, against 62 dB at 0.7 V. The plan's budget is 50 dB over the span.
+  The regulation rows are met at every corner, and regulation and settling at the two crossings
+  that came nearest a block need (doc/records/crossed_corners.md).
