@@ -660,6 +660,11 @@ Channel and testbenches
   now compares three levels (20, 80 and 320 mVpp), each from a settled start and read 9 to 12 us
   later (4.5 minutes a corner), and the model's slope ratio, which the shunt fault moves, has a
   testbench of its own that runs only the forward path's two decks (about 1 minute a corner).
+- With the four steps over 30 seeds at tt and ss_cold (240 transients of 18 us, each from its own
+  operating point) the CI run of commit 1208c5a took 2490 s on 8 cores with nothing else running,
+  281 CPU-minutes of user time; the specification rows took 2027 s of it and the planted faults
+  298 s. The aims of 30 minutes and 150 CPU-minutes are still missed, and no row or fault was
+  dropped to meet them.
 
 Offset left behind by a gain step
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -82,8 +82,16 @@ def runs_text(wheres):
     if corners:
         parts.append(f"{len(corners)} corner" + ("s" if len(corners) > 1 else ""))
     if samples:
-        seed_corners = sorted({where.split()[0] for where in samples})
-        parts.append(f"{len(samples)} seeds at {', '.join(seed_corners)}")
+        counts = {}
+        for where in samples:
+            counts[where.split()[0]] = counts.get(where.split()[0], 0) + 1
+        def seeds(count):
+            return f"{count} seed" + ("s" if count != 1 else "")
+        if len(set(counts.values())) == 1:
+            (count,) = set(counts.values())
+            parts.append(f"{seeds(count)} at " + " and ".join(sorted(counts)))
+        else:
+            parts.append(", ".join(f"{seeds(counts[corner])} at {corner}" for corner in sorted(counts)))
     return ", ".join(parts)
 
 

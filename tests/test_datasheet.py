@@ -94,3 +94,11 @@ def test_a_single_run_is_typical_only(monkeypatch):
     assert cells["Gain range"][6].strip() == "1 corner"
     assert [cell.strip() for cell in cells["Settled output"][1:4]] == ["0.01", "0.01", "0.2"]
     assert cells["Logic"][6].strip() == datasheet.ONE_RUN
+
+
+def test_seeds_at_two_corners_are_counted_per_corner():
+    wheres = ["tt", "ss_cold", "tt sample 1", "tt sample 2", "ss_cold sample 1", "ss_cold sample 2"]
+    assert datasheet.runs_text(wheres) == "2 corners, 2 seeds at ss_cold and tt"
+    assert datasheet.runs_text(wheres[::-1]) == "2 corners, 2 seeds at ss_cold and tt"
+    assert datasheet.runs_text(["tt sample 1", "ss_cold sample 1", "ss_cold sample 2"]) == (
+        "2 seeds at ss_cold, 1 seed at tt")

@@ -40,60 +40,63 @@ over the corners and mismatch seeds, the test mode and the main curves.
 ## Results
 
 Every figure below is from the whole `signoff run signoff/ravagc.toml` that `.ci/run` made on a
-clean clone of commit 9ec0fa4 (44.1 minutes on 8 cores, with four tt simulations of `make main`
-beside it for about six minutes, and about 280 CPU-minutes in all by the run folders' times). Its
-verdict was SIGNOFF PASS, with nothing pending, and every planted fault was caught. Every channel
-row simulates the vga from its extracted layout (`make layout`, the project's extraction of the
-drawn cell) and every other cell from its schematic, with estimated wire loads for the routing
-between the cells, because the top level is not drawn; the last column names the cells simulated
-from their extraction. gain_range, gain_max and bandwidth are therefore judged on the extracted vga,
-as the specification asks. The drawn vga measures about 151 x 208 um (31370 um2 from the LVS
-extraction).
+clean clone of commit 1208c5a with an empty HOME (2490 s, 41.5 minutes, on 8 cores with nothing else
+running, and 281 CPU-minutes of user time by `time`). Its verdict was SIGNOFF PASS, with nothing
+pending, and every planted fault was caught; in that clone there is no lock folder beside the
+project, so its lock check was not applicable. Every channel row simulates the vga from its
+extracted layout (`make layout`, the project's extraction of the drawn cell) and every other cell
+from its schematic, with estimated wire loads for the routing between the cells, because the top
+level is not drawn; the last column names the cells simulated from their extraction. gain_range,
+gain_max and bandwidth are therefore judged on the extracted vga, as the specification asks. The
+drawn vga measures about 151 x 208 um (31370 um2 from the LVS extraction).
 
 The corners are tt (1.2 V, 27 C) and ss and ff at -40 and 105 C with the supply at 1.08 and 1.32 V;
-rows with "sample" in their worst case are over the 30 fixed mismatch seeds at tt. The worst figure
-is the one nearest its limit, or furthest past it. Rows from atest_track on are the project's own.
-The table is printed by `python3 -m ravagc.results signoff/ravagc.toml
-build/signoff/ravagc/spec/values.csv signoff/pending` after a whole run.
+rows with "sample" in their worst case are over the 30 fixed mismatch seeds at tt (offset) or at tt
+and ss_cold (the three mismatch rows on the settling testbench). The worst figure is the one nearest
+its limit, or furthest past it. Rows from atest_track on are the project's own. The table is printed
+by `python3 -m ravagc.results signoff/ravagc.toml build/signoff/ravagc/spec/values.csv
+signoff/pending` after a whole run.
 
 | row | figure | limit | worst (where) | range over the runs | unit | extracted cells |
 |---|---|---|---|---|---|---|
-| function_typical | function.out_db | -1 to 1 | 0.0017 (tt) |  | dB | vga |
-| function | function.out_db | -1 to 1 | 0.0734 (ss_hot) | -0.0585 to 0.0734 | dB | vga |
-| startup | startup.out_db | -1 to 1 | 0.0762 (ss_hot) | -0.0373 to 0.0762 | dB | vga |
-| regulation_low | regulation.low_db | -1 to 1 | -0.118 (ff_hot) | -0.118 to -0.00447 | dB | vga |
-| regulation_high | regulation.high_db | -1 to 1 | 0.127 (ss_hot) | -0.00293 to 0.127 | dB | vga |
-| gain_range | gain_range.range_db | at least 26 | 36.6 (ss_hot) | 36.6 to 39.2 | dB | vga |
-| gain_max | gain_range.max_db | at least 20 | 27.3 (ss_hot) | 27.3 to 31.4 | dB | vga |
-| bandwidth | bandwidth.f3db_mhz | at least 12 | 13.5 (ss_hot) | 13.5 to 21.5 | MHz | vga |
-| settling_up | settling.up_us | at most 10 | 3.52 (ss_cold) | 2.42 to 3.52 | us | vga |
-| settling_down | settling.down_us | at most 10 | 5.4 (ss_cold) | 1.81 to 5.4 | us | vga |
-| flatness | flatness.droop_db | -1 to 1 | 0.516 (ff_cold) | -0.00971 to 0.516 | dB | vga |
-| servo_corner | flatness.corner_khz | at most 150 | 117 (ff_cold) | 45.4 to 117 | kHz | vga |
-| offset | offset.out_mv | at most 10 | 2.47 (tt sample 14) | 0.0138 to 2.47 | mV | vga |
-| supply | supply.idd_ma | at most 1.5 | 0.833 (tt) |  | mA | vga |
-| model_agreement | model.agreement_db | at most 0.5 | 0.0623 (ff_hot) | 0.0233 to 0.0623 | dB | vga |
-| noise | noise.input_nv | at most 15 | 14.4 (ss_hot) | 7.78 to 14.4 | nV/rtHz | vga |
-| servo_pm | stability.servo_pm_deg | at least 60 | 66.9 (ff_hot) | 66.9 to 74.7 | deg | vga |
+| function_typical | function.out_db | -1 to 1 | -0.00626 (tt) |  | dB | vga |
+| function | function.out_db | -1 to 1 | -0.133 (ff_hot) | -0.133 to 0.127 | dB | vga |
+| startup | startup.out_db | -1 to 1 | 0.128 (ff_cold) | -0.0634 to 0.128 | dB | vga |
+| regulation_low | regulation.low_db | -1 to 1 | -0.221 (ff_hot) | -0.221 to 0.0854 | dB | vga |
+| regulation_high | regulation.high_db | -1 to 1 | 0.174 (ff_cold) | -0.0494 to 0.174 | dB | vga |
+| gain_range | gain_range.range_db | at least 26 | 36.6 (ss_hot) | 36.6 to 39 | dB | vga |
+| gain_max | gain_range.max_db | at least 20 | 27.2 (ss_hot) | 27.2 to 31.8 | dB | vga |
+| bandwidth | bandwidth.f3db_mhz | at least 12 | 13.6 (ss_hot) | 13.6 to 21.1 | MHz | vga |
+| settling_up | settling.up_us | at most 10 | 5.34 (ss_hot) | 2.39 to 5.34 | us | vga |
+| settling_down | settling.down_us | at most 10 | 5.91 (ss_hot) | 2.6 to 5.91 | us | vga |
+| flatness | flatness.droop_db | -1 to 1 | 0.564 (ff_cold) | -0.00956 to 0.564 | dB | vga |
+| servo_corner | flatness.corner_khz | at most 150 | 122 (ff_cold) | 44.7 to 122 | kHz | vga |
+| offset | offset.out_mv | at most 10 | 2.52 (tt sample 14) | 0.0357 to 2.52 | mV | vga |
+| supply | supply.idd_ma | at most 1.5 | 0.836 (tt) |  | mA | vga |
+| model_agreement | model.agreement_db | at most 0.5 | 0.109 (ss_hot) | 0.0225 to 0.109 | dB | vga |
+| noise | noise.input_nv | at most 15 | 12.6 (ss_hot) | 7.11 to 12.6 | nV/rtHz | vga |
+| servo_pm | stability.servo_pm_deg | at least 60 | 66.8 (ff_hot) | 66.8 to 74.6 | deg | vga |
 | servo_cmfb_pm | stability.servo_cmfb_pm_deg | at least 60 | 117 (ff_hot) | 117 to 119 | deg | vga |
-| vga1_cmfb_pm | stability.vga1_cmfb_pm_deg | at least 60 | 73.1 (ff_cold) | 73.1 to 77.9 | deg | vga |
-| vga2_cmfb_pm | stability.vga2_cmfb_pm_deg | at least 60 | 69.7 (ff_cold) | 69.7 to 75.8 | deg | vga |
-| detector_pm | stability.detector_pm_deg | at least 60 | 64.5 (ff_cold) | 64.5 to 76 | deg | vga |
-| agc_pm | agc_loop.pm_deg | at least 45 | 64.5 (ff_cold) | 64.5 to 75.8 | deg | vga |
+| vga1_cmfb_pm | stability.vga1_cmfb_pm_deg | at least 60 | 71.8 (ff_cold) | 71.8 to 75.6 | deg | vga |
+| vga2_cmfb_pm | stability.vga2_cmfb_pm_deg | at least 60 | 65.5 (ff_cold) | 65.5 to 72.2 | deg | vga |
+| detector_pm | stability.detector_pm_deg | at least 60 | 64.6 (ff_cold) | 64.6 to 75.2 | deg | vga |
+| agc_pm | agc_loop.pm_deg | at least 45 | 62.8 (ff_cold) | 62.8 to 77.8 | deg | vga |
 | logic_bench | logic.failures | at most 0 | 0 (tt) |  |  | no transistors |
 | logic_reset | logic.unknown | at most 0 | 0 (tt) |  |  | no transistors |
 | flow_slack_slow | flow.slack_slow_ns | at least 0 | 40.4 (tt) |  | ns | no transistors |
 | flow_slack_fast | flow.slack_fast_ns | at least 0 | 40.2 (tt) |  | ns | no transistors |
 | flow_violations | flow.violations | at most 0 | 0 (tt) |  |  | no transistors |
-| atest_track | atest.track_mv | at most 2 | 0.00159 (ss_cold) | 0.000119 to 0.00159 | mV | vga |
-| atest_peak | atest.peak_error_mv | at most 5 | 4.43 (ss_cold) | 3.62 to 4.43 | mV | vga |
-| test_exit_step | test_exit.step_db | -0.5 to 0.5 | 0.248 (ff_cold) | 0.0481 to 0.248 | dB | vga |
-| slope_ratio | gain_range.slope_ratio | at most 2 | 1.61 (ss_hot) | 1.32 to 1.61 |  | vga |
-| regulation_mismatch | function.out_db | -1 to 1 | -0.369 (tt sample 11) | -0.369 to 0.3 | dB | vga |
-| settling_mismatch | settling.down_us | at most 10 | 9.26 (tt sample 19) | 2.71 to 9.26 | us | vga |
-| settling_up_mismatch | settling.up_us | at most 10 | 3.7 (tt sample 19) | 2.56 to 3.7 | us | vga |
-| servo_recovery | dc_step.residual_mv | at most 2 | 1.18 (ss_hot) | 0.384 to 1.18 | mV | vga |
-| model_slope_ratio | model.slope_ratio | at most 2 | 1.61 (ss_hot) | 1.32 to 1.61 |  | vga |
+| atest_track | atest.track_mv | at most 2 | 0.000264 (ss_cold) | 2.43e-05 to 0.000264 | mV | vga |
+| atest_peak | atest.peak_error_mv | at most 5 | 4.31 (tt) | 3.39 to 4.31 | mV | vga |
+| test_exit_step | test_exit.step_db | -0.5 to 0.5 | 0.176 (ff_cold) | -0.119 to 0.176 | dB | vga |
+| slope_ratio | gain_range.slope_ratio | at most 2 | 1.81 (tt) | 1.34 to 1.81 |  | vga |
+| regulation_mismatch | settling.level_db | -1 to 1 | -0.564 (ss_cold sample 25) | -0.564 to 0.474 | dB | vga |
+| settling_mismatch | settling.down_us | at most 10 | 9.25 (tt sample 26) | 3.53 to 9.25 | us | vga |
+| settling_up_mismatch | settling.up_us | at most 10 | 4.76 (ss_cold sample 15) | 2.63 to 4.76 | us | vga |
+| overload_level | overload.excess_db | at most 1 | 0.727 (ss_cold) | -0.438 to 0.727 | dB | vga |
+| overload_return | overload.return_us | at most 10 | 9.12 (ss_hot) | 4.69 to 9.12 | us | vga |
+| servo_recovery | dc_step.residual_mv | at most 2 | 1.22 (ss_hot) | 0.385 to 1.22 | mV | vga |
+| model_slope_ratio | model_curve.slope_ratio | at most 2 | 1.83 (ff_hot) | 1.34 to 1.83 |  | vga |
 
 The three rows that the specification judges on the drawn vga, on the schematic vga and on the
 extracted one. The schematic figures are from `signoff sim signoff/ravagc.toml gain_range
@@ -174,8 +177,8 @@ us while the hold nodes settle apart, then takes over from the forced VC.
 
 | cell | file | contents | current (tt) |
 |---|---|---|---|
-| vga (x2, drawn) | circuits/vga.spice, layout/vga.tcl | degenerated NMOS pair, four graded triode shunts on VC, PMOS loads, rsil load with centre tap, folded-amplifier CMFB | 2 x 330 uA |
-| peak_detector | circuits/peak_detector.spice | a half-wave follower per output (self-cascoded pair against its own hold node, level-shifted load gate, one-way 1:1 charge mirror), a hold node per output (VENVP, VENVN, 1.9 pF each) with its own cascoded bleed, one fast discharge on their mean above VREF + 23 mV that pulls both | 41 uA |
+| vga (x2, drawn) | circuits/vga.spice, layout/vga.tcl | degenerated NMOS pair, four graded triode shunts on VC, 1 um PMOS loads, rsil load with centre tap, folded-amplifier CMFB | 2 x 330 uA |
+| peak_detector | circuits/peak_detector.spice | a half-wave follower per output (self-cascoded pair against its own hold node, level-shifted load gate, one-way 1:1 charge mirror), a hold node per output (VENVP, VENVN, about 2 pF each) with its own cascoded bleed, one fast discharge on their mean above VREF + 23 mV that pulls both | 41 uA |
 | loop_filter | circuits/loop_filter.spice | two NMOS pairs of equal tails (VENVP and VENVN each against VREF) on shared weak-inversion loads, PTAT-like tails from a Widlar cell, a fed-forward squarer boost of the tails beyond a few mV of error, 64-unit source and replica-cascoded sink into VC, output floor, output branches steered on slow RC ramps in test mode, 6.3 pF C_loop | 7.3 uA |
 | servo_amp | circuits/servo_amp.spice | fully differential two-stage Miller op-amp, first stage with a resistive common-mode sense, output CMFB on the second-stage sinks | 62 uA |
 | servo_net | circuits/servo_net.spice | R_int 700 kohm, C_int 5 pF, Rin 1 kohm, Rfb 20 kohm | 0 |
@@ -200,7 +203,7 @@ with its capacitors.
 |---|---|
 | tails and bias diode | two rows of 10 um units, ABBA in one row and BAAB in the other (common centroid), the bias diode in the middle, dummies at the row ends |
 | input pair | one row of 16 units ABBAABBA ABBAABBA, dummies at both ends |
-| PMOS loads | one row ABBAABBA with dummies, in one n-well with its own tap ring |
+| PMOS loads | one row ABBAABBA of 2-finger 8 um by 1 um units with dummies, in one n-well with its own tap ring |
 | gain shunts | side by side, placed from their drawn widths, between an S1 rail below and an S2 rail above, gates on one VC rail |
 | degeneration rsil | 20 equal 43 um segments in one chain from S1 at the left end to S2 at the right end |
 | load rsil | 32 equal 38.125 um segments, ABBA order, the two chains meeting at the centre tap |

@@ -21,7 +21,7 @@ detector. The IP runs from a single 1.08 to 1.32 V supply between -40 and 105 C 
 - test mode with a forced gain and an analog readout of the detector, decoded by routed standard
   cells
 - vga cell drawn in Magic from the kit's device generators, DRC clean and matched in LVS
-- behavioural Python model with parameters from block simulations, within 0.07 dB of the
+- behavioural Python model with parameters from block simulations, within 0.11 dB of the
   transistors on the settled output
 
 ## Block diagram
@@ -81,37 +81,40 @@ the mismatch seeds. A row of one run gives its typical value only. Settled ampli
 relative to 200 mVpp.
 
 <!-- characteristics begin -->
-Printed by `python3 -m ravagc.datasheet` from the CI run of commit 9ec0fa4 (.ci/run on a clean clone, SIGNOFF PASS).
+Printed by `python3 -m ravagc.datasheet` from the CI run of commit 1208c5a (.ci/run on a clean clone, SIGNOFF PASS).
 
 | parameter | conditions | min | typ | max | limit | unit | runs | source |
 |---|---|---|---|---|---|---|---|---|
-| Settled output, re 200 mVpp | 80 mVpp in at 1 MHz | -0.369 | 0.0017 | 0.3 | -1 to 1 | dB | 5 corners, 30 seeds at tt | transistors, vga extracted |
-| Settled output, re 200 mVpp | 20 mVpp in | -0.118 | -0.0126 | -0.00447 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
-| Settled output, re 200 mVpp | 320 mVpp in | -0.00293 | 0.0442 | 0.127 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
-| Settled output after power-up, re 200 mVpp | 40 us after a 10 us supply ramp, 80 mVpp in | -0.0373 | 0.0097 | 0.0762 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
-| Gain range | VFORCE 0 to VDD in test mode, 1 MHz | 36.6 | 38.7 | 39.2 | at least 26 | dB | 5 corners | transistors, vga extracted |
-| Maximum gain | VFORCE = VDD, 1 MHz | 27.3 | 30.8 | 31.4 | at least 20 | dB | 5 corners | transistors, vga extracted |
-| Gain-control slope, largest over smallest | over the regulated span | 1.32 | 1.39 | 1.61 | at most 2 |  | 5 corners | transistors, vga extracted |
-| Bandwidth, -3 dB | maximum gain, 2 pF on each output | 13.5 | 16.6 | 21.5 | at least 12 | MHz | 5 corners | transistors, vga extracted |
-| Passband droop | gain at 2 MHz less gain at 312.5 kHz, maximum gain | -0.00971 | 0.238 | 0.516 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
-| Servo high-pass corner | maximum gain | 45.4 | 84.9 | 117 | at most 150 | kHz | 5 corners | transistors, vga extracted |
-| Settling time, 20 dB step up | to within 1.5 dB of 200 mVpp | 2.42 | 3.06 | 3.7 | at most 10 | us | 5 corners, 30 seeds at tt | transistors, vga extracted |
-| Settling time, 20 dB step down | to within 1.5 dB of 200 mVpp | 1.81 | 4.52 | 9.26 | at most 10 | us | 5 corners, 30 seeds at tt | transistors, vga extracted |
-| Output offset | maximum gain, servo on, no signal, untrimmed | 0.0138 |  | 2.47 | at most 10 | mV | 30 seeds at tt | transistors, vga extracted |
-| Offset change after a DC step | 5 mV differential at the input, 18 to 20 us after | 0.384 | 0.519 | 1.18 | at most 2 | mV | 5 corners | transistors, vga extracted |
-| Supply current | 80 mVpp in, test mode off, IBIAS not included |  | 0.833 |  | at most 1.5 | mA | 1 corner | transistors, vga extracted |
-| Input noise density | 1 MHz, maximum gain | 7.78 | 10.1 | 14.4 | at most 15 | nV/rtHz | 5 corners | .noise, vga extracted |
-| AGC loop phase margin | at the steepest point of the gain curve | 64.5 | 72.4 | 75.8 | at least 45 | deg | 5 corners | transistors, vga extracted |
-| Servo phase margin | differential loop | 66.9 | 70.1 | 74.7 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| Settled output, re 200 mVpp | 80 mVpp in at 1 MHz | -0.133 | -0.00626 | 0.127 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Settled output, re 200 mVpp | 20 mVpp in | -0.221 | -0.0483 | 0.0854 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Settled output, re 200 mVpp | 320 mVpp in | -0.0494 | 0.0434 | 0.174 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Settled output after power-up, re 200 mVpp | 40 us after a 10 us supply ramp, 80 mVpp in | -0.0634 | -0.00394 | 0.128 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Gain range | VFORCE 0 to VDD in test mode, 1 MHz | 36.6 | 38.5 | 39 | at least 26 | dB | 5 corners | transistors, vga extracted |
+| Maximum gain | VFORCE = VDD, 1 MHz | 27.2 | 31.2 | 31.8 | at least 20 | dB | 5 corners | transistors, vga extracted |
+| Gain-control slope, largest over smallest | over the regulated span | 1.34 | 1.81 | 1.81 | at most 2 |  | 5 corners | transistors, vga extracted |
+| Bandwidth, -3 dB | maximum gain, 2 pF on each output | 13.6 | 16.2 | 21.1 | at least 12 | MHz | 5 corners | transistors, vga extracted |
+| Passband droop | gain at 2 MHz less gain at 312.5 kHz, maximum gain | -0.00956 | 0.269 | 0.564 | -1 to 1 | dB | 5 corners | transistors, vga extracted |
+| Servo high-pass corner | maximum gain | 44.7 | 89.3 | 122 | at most 150 | kHz | 5 corners | transistors, vga extracted |
+| Settling time, 20 dB step up | 20 to 200 and 32 to 320 mVpp, each from a servo settled at the level before it, to within 1.5 dB of 200 mVpp | 2.39 | 3.19 | 5.34 | at most 10 | us | 5 corners, 30 seeds at ss_cold and tt | transistors, vga extracted |
+| Settling time, 20 dB step down | 200 to 20 and 320 to 32 mVpp, each from a servo settled at the level before it, to within 1.5 dB of 200 mVpp | 2.6 | 3.75 | 9.25 | at most 10 | us | 5 corners, 30 seeds at ss_cold and tt | transistors, vga extracted |
+| Settled output after a 20 dB step, re 200 mVpp | 20, 200, 32 and 320 mVpp, 11 to 14 us after the steps above | -0.564 |  | 0.474 | -1 to 1 | dB | 30 seeds at ss_cold and tt | transistors, vga extracted |
+| Output above the span, less the minimum gain's | 640 mVpp in, held until VC stops | -0.438 | 0.277 | 0.727 | at most 1 | dB | 5 corners | transistors, vga extracted |
+| Return from above the span | 640 to 20 mVpp, to within 1.5 dB of 200 mVpp | 4.69 | 6.44 | 9.12 | at most 10 | us | 5 corners | transistors, vga extracted |
+| Output offset | maximum gain, servo on, no signal, untrimmed | 0.0357 |  | 2.52 | at most 10 | mV | 30 seeds at tt | transistors, vga extracted |
+| Offset change after a DC step | 5 mV differential at the input, 18 to 20 us after | 0.385 | 0.518 | 1.22 | at most 2 | mV | 5 corners | transistors, vga extracted |
+| Supply current | 80 mVpp in, test mode off, IBIAS not included |  | 0.836 |  | at most 1.5 | mA | 1 corner | transistors, vga extracted |
+| Input noise density | 1 MHz, maximum gain | 7.11 | 9.08 | 12.6 | at most 15 | nV/rtHz | 5 corners | .noise, vga extracted |
+| AGC loop phase margin | at the steepest point of the gain curve | 62.8 | 69.1 | 77.8 | at least 45 | deg | 5 corners | transistors, vga extracted |
+| Servo phase margin | differential loop | 66.8 | 70 | 74.6 | at least 60 | deg | 5 corners | transistors, vga extracted |
 | Servo CMFB phase margin |  | 117 | 118 | 119 | at least 60 | deg | 5 corners | transistors, vga extracted |
-| VGA 1 CMFB phase margin | loaded by VGA 2 | 73.1 | 76.3 | 77.9 | at least 60 | deg | 5 corners | transistors, vga extracted |
-| VGA 2 CMFB phase margin | loaded by 2 pF, detector and servo | 69.7 | 73.7 | 75.8 | at least 60 | deg | 5 corners | transistors, vga extracted |
-| Detector follower phase margin |  | 64.5 | 70.6 | 76 | at least 60 | deg | 5 corners | transistors, vga extracted |
-| ATEST less VENV | test mode, settled | 0.000119 | 0.000746 | 0.00159 | at most 2 | mV | 5 corners | transistors, vga extracted |
-| ATEST below the output peak | test mode, two output amplitudes | 3.62 | 4.4 | 4.43 | at most 5 | mV | 5 corners | transistors, vga extracted |
-| Gain step at test-mode exit | VFORCE at 0.55 VDD | 0.0481 | 0.104 | 0.248 | -0.5 to 0.5 | dB | 5 corners | transistors, vga extracted |
-| Model against transistors, settled output | 20 to 320 mVpp in | 0.0233 | 0.0236 | 0.0623 | at most 0.5 | dB | 5 corners | model and transistors |
-| Gain-control slope of the model, largest over smallest | model gain curve from the block testbenches | 1.32 | 1.39 | 1.61 | at most 2 |  | 5 corners | model |
+| VGA 1 CMFB phase margin | loaded by VGA 2 | 71.8 | 75.1 | 75.6 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| VGA 2 CMFB phase margin | loaded by 2 pF, detector and servo | 65.5 | 70.2 | 72.2 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| Detector follower phase margin |  | 64.6 | 70 | 75.2 | at least 60 | deg | 5 corners | transistors, vga extracted |
+| ATEST less VENV | test mode, settled | 2.43e-05 | 0.000119 | 0.000264 | at most 2 | mV | 5 corners | transistors, vga extracted |
+| ATEST below the output peak | test mode, two output amplitudes | 3.39 | 4.31 | 4.31 | at most 5 | mV | 5 corners | transistors, vga extracted |
+| Gain step at test-mode exit | VFORCE at 0.55 VDD | -0.119 | -0.0866 | 0.176 | -0.5 to 0.5 | dB | 5 corners | transistors, vga extracted |
+| Model against transistors, settled output | 20 to 320 mVpp in | 0.0225 | 0.0264 | 0.109 | at most 0.5 | dB | 5 corners | model and transistors |
+| Gain-control slope of the model, largest over smallest | model gain curve from the block testbenches | 1.34 | 1.8 | 1.83 | at most 2 |  | 5 corners | model |
 | Test logic, bench mismatches | every TEST level |  | 0 |  | at most 0 |  | one run | Icarus, RTL |
 | Test logic, unknown outputs after power-up | TEST open |  | 0 |  | at most 0 |  | one run | Icarus, RTL |
 | Test logic, worst slack | slow corner, 5% derate, 100 ns virtual clock |  | 40.4 |  | at least 0 | ns | one run | OpenROAD, routed logic |
@@ -143,9 +146,9 @@ envelope while the input steps through 20, 40, 80, 160 and 320 mVpp.
 
 Acquisition after every 20 dB step within the span and the full 24 dB step, transistors against
 the behavioural model (`make acquisition-record`, doc/records/acquisition.md). After a step up
-the output clips for a few cycles, the loop pulls VC below the span and the floor hold brings it
-back. After a step down the detector's fast discharge follows the output until VENV is within
-20 mV of VREF, and the loop filter's boost raises VC.
+the output clips for a few cycles while the fast discharge holds the hold nodes' mean 20 to 50 mV
+above VREF and the loop filter, its tails boosted, pulls VC down. After a step down the hold nodes
+release at about 20 mV/us and the boost raises VC.
 
 ![52-tone input](plots/ofdm.png)
 
