@@ -25,8 +25,9 @@ First review
        0.5 V over the span, the setpoint moves 10 to 25 mV of its 50 mV, about 2 dB high at ff_hot
        and 320 mVpp. With its inputs at 0.80 V the cell cannot pull VC down to 0.35 V.
      - blocking
-     - Symmetrical current-mirror OTA with long-L output mirrors, at least 50 dB over the VC range and
-       an output range of 0.1 V to VDD - 0.1 V
+     - First a symmetrical current-mirror OTA with long-L output mirrors; now two input pairs on
+       weak-inversion loads with a replica-cascoded, degenerated sink, at least 50 dB over most of
+       the span (less near the top of VC at 1.08 V) and an output floor below the span
      - Rows regulation_low and regulation_high at every corner; the loop filter's DC gain over the
        VC range is printed by its block testbench (lf_gain)
    * - 2
@@ -34,8 +35,8 @@ First review
      - At tt, 20 to 200 mVpp: vga 2 clips near VCM + 0.3 V, VENV follows, and a 20 mV/us bleed alone
        needs more than 12 us to come back to VREF while the loop drives VC to its floor.
      - blocking
-     - Fast-discharge pair on the hold node, about 1 uA, active only while VENV is more than 20 mV
-       above VREF
+     - A fast discharge, about 1 uA to each hold node, active only while the mean of the two nodes
+       is more than about 23 mV above VREF
      - Row settling_up at every corner
    * - 3
      - An OTA-C follower is a slow lag whose error follows nUT
@@ -56,7 +57,8 @@ First review
      - At a 70 kHz crossover with 15 mV/us release, 200 to 20 mVpp needs 2.8 us of release and
        7.4 us of loop settling, 10.2 us in all.
      - serious
-     - Boost branch in the gm cell, about 3 uA, conducting only while the error exceeds 15 mV
+     - First a boost branch conducting beyond 15 mV of error; now a fed-forward squarer boost of
+       the loop filter's tails beyond a few mV, up to 3 to 6 uA
      - Rows settling_up and settling_down at every corner
    * - 6
      - Untrimmed offsets add straight to the 50 mV setpoint
@@ -79,8 +81,8 @@ First review
      - At 1.08 V and -40 C the two thresholds with body effect sum to about 1.28 V, so the gate is
        in subthreshold for VC from 0.43 to 0.64 V, where 160 to 320 mVpp settle.
      - minor
-     - No switch between the loop filter and VC; the OTA is turned off at rail-referenced gates in
-       test mode and S2 is minimum size
+     - No switch between the loop filter and VC; its output branches are steered to the rails in
+       test mode, and S2 is minimum size
      - Row agc_pm at ss_cold; testbench test_exit reports the VC and gain step when TEST falls with
        VFORCE at 0.55 VDD
    * - 9
@@ -109,8 +111,8 @@ Second review
      - In an AC run VENV rises until the mirror carries only the bleed, about 29 nA. After a step up
        the mirror carries some 1.4 uA and its gm, with the loop gain, rises almost in proportion.
      - serious
-     - The stability testbench draws DC current from VENV in steps from 0 to 1.5 uA and reports the
-       lowest margin
+     - The stability testbench draws DC current from each hold node in steps from 0 to 4 uA and
+       reports the lowest margin
      - Row detector_pm
    * - R2
      - The regulation budget leaves one sigma for untrimmed offsets, and no gated run includes them
@@ -119,21 +121,24 @@ Second review
      - The three largest terms found in the channel (vga 2 CMFB, loop filter offset and detector
        error) were reduced, and the setpoint was recentred: corners within 0.15 dB and a sigma of
        0.16 dB over the 30 seeds, so three sigma stays inside 1 dB at the worst corner
-     - Project row regulation_mismatch, 30 fixed seeds at tt, gated
+     - Project row regulation_mismatch, 30 fixed seeds at tt and ss_cold, gated
    * - R3
      - The VGA offset changes with gain and the servo is too slow to remove it within the settling
        time
      - A 4% tail mismatch gives about 8 mV of change at the input when the gain moves by 10 dB,
        about 90 mV at the output, of which the servo removes little within 10 us.
      - serious
-     - Tails of 640 um2 each in the vga cell, about 1.5 mV sigma of change over the regulated span
-     - Project row settling_mismatch: both 20 dB steps down over the 30 fixed seeds at tt, gated
+     - Tails of 640 um2 each in the vga cell, about 1.5 mV sigma of change over the regulated span;
+       later PMOS loads 1 um long, the larger share of the change (D1 below)
+     - Project row settling_mismatch: both 20 dB steps down, each from a settled servo, over the 30
+       fixed seeds at tt and ss_cold, gated
    * - R4
      - No testbench reads ATEST, so a dead detector test output passes
      - A wrong control net on S3 changes nothing in normal mode, and the test-mode benches read only
        OUTP and OUTN.
      - serious
-     - Testbench atest: test mode at two output amplitudes, ATEST against VENV and against the peak
+     - Testbench atest: test mode at two output amplitudes, ATEST against the joined hold nodes and
+       against the peak
      - Project rows atest_track and atest_peak at every corner
 
 Review of the first cut
@@ -160,13 +165,12 @@ and a few short runs of single steps and operating points at tt, ss_cold and ff_
        the bottom of the span (about 0.68 V). The output then sat near -4 dB with about 18 mV of
        error, just over the 15 mV boost onset, and VC climbed back at the bare OTA rate.
      - blocking
-     - An armed floor hold in the loop filter. While the error is large, a pair compares VC with 5/6
-       of VREF and sources up to 8 uA into VC below it, and a small capacitor keeps it armed for
-       about 0.8 us after the error falls back, until the sink mirror's overshoot has decayed. In
-       regulation it carries no current.
-     - Project row settling_up_mismatch over the 30 seeds at tt (reuses the settling runs); row
-       settling_up at every corner. In the CI run of commit 12d0903 the seeds settle up in 2.56 to
-       3.70 us and the nominal tt in 3.06 us.
+     - First an armed floor hold in the loop filter, which latched above the span (D2 below); now
+       the sink's compliance ends at an output floor below the span, and a fed-forward boost of the
+       tails, which has no positive feedback, pulls VC down after a step up
+     - Project row settling_up_mismatch over the 30 seeds at tt and ss_cold; row settling_up at
+       every corner. In the CI run of commit 1208c5a the seeds settle up in 2.63 to 4.76 us and the
+       nominal tt in 3.19 us.
    * - C2
      - The settling figure was quantised to whole cycles and read early
      - A cycle's peak-to-peak leads a rising envelope, and the figure was the end of the last whole
@@ -182,14 +186,13 @@ and a few short runs of single steps and operating points at tt, ss_cold and ff_
      - minor
      - Levels of 3 and 6 mVpp keep the output under about 215 mVpp at every corner; the bound
        stays 5 mV
-     - Row atest_peak at every corner: 3.62 to 4.43 mV in the CI run of commit 12d0903
+     - Row atest_peak at every corner: 3.39 to 4.31 mV in the CI run of commit 1208c5a
    * - C4
      - Channel lengths over 10 um
      - The loop filter used L = 12 and 30 um and the peak detector 16 and 18.8 um, beyond the kit's
        generators and the models' known range.
      - minor
-     - Series stacks of at most 10 um, sized as stacks; the detector's bleed stays within 0.8% and
-       its error within 0.03 mV, so the setpoint divider needed no new trim
+     - Series stacks of at most 10 um, sized as stacks
      - Regulation rows at every corner; block testbenches det_release, det_track, lf_gain and
        lf_offset
    * - C5
