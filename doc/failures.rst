@@ -696,6 +696,13 @@ Offset left behind by a gain step
   failed at ff_cold: gmin stepping met a singular matrix among the extracted resistor segments
   and the transient fallback stopped. A 1 Tohm shunt on every node (rshunt) carries it through,
   as in the settled-start decks.
+- Open: in the mismatch record at ss_hot (commit f78582a), 4 of the 30 seeds were still moving by
+  0.20 to 0.27 dB over the last three cycles of the 14 us window after a step (200 to 20 mVpp for
+  seeds 19, 25 and 26, 32 to 320 mVpp for seed 15), so the testbench gives them no figure; read with
+  the same settling measurement on their saved waveforms, seed 26 settles 200 to 20 mVpp in 9.97 us.
+  The other 26 seeds settle within 9.33 us. After 200 to 20 mVpp VC is still creeping near 0.95 V,
+  where the loop filter's DC gain at ss_hot is about 27 dB; that this sets the slow tail is not
+  shown. The CI mismatch rows judge tt and ss_cold only, so ss_hot under mismatch is not gated.
 
 Model of the rebuilt blocks
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
